@@ -1,0 +1,58 @@
+* Four-input StrongARM comparator with SR latch and 1.2 V output
+.subckt comparator inp inn refp refn lat q qb out AVDD DVDD VSS
+
+* tail and input pairs
+xtail tail lat VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
+* 4 um2 a device keeps the pair offset near 7 mV sigma
+xinp left inp tail VSS sg13_hv_nmos w=4u l=1u ng=2
+xrefn left refn tail VSS sg13_hv_nmos w=4u l=1u ng=2
+xinn right inn tail VSS sg13_hv_nmos w=4u l=1u ng=2
+xrefp right refp tail VSS sg13_hv_nmos w=4u l=1u ng=2
+
+* regenerative pair
+xnl outl outr left VSS sg13_hv_nmos w=2u l=0.45u
+xnr outr outl right VSS sg13_hv_nmos w=2u l=0.45u
+xpl outl outr AVDD AVDD sg13_hv_pmos w=2u l=0.45u
+xpr outr outl AVDD AVDD sg13_hv_pmos w=2u l=0.45u
+
+* reset while lat is low
+xrol outl lat AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+xror outr lat AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+* the inner nodes are reset too, so that no decision is remembered
+xril left lat AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+xrir right lat AVDD AVDD sg13_hv_pmos w=1u l=0.45u
+
+* buffers, so that the latch state never loads outl and outr unequally
+xbpl set outl AVDD AVDD sg13_hv_pmos w=2u l=0.45u
+xbnl set outl VSS VSS sg13_hv_nmos w=1u l=0.45u
+xbpr reset outr AVDD AVDD sg13_hv_pmos w=2u l=0.45u
+xbnr reset outr VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* NOR SR latch
+xlp1 lx reset AVDD AVDD sg13_hv_pmos w=4u l=0.45u
+xlp2 state stateb lx AVDD sg13_hv_pmos w=4u l=0.45u
+xln1 state reset VSS VSS sg13_hv_nmos w=1u l=0.45u
+xln2 state stateb VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmp1 mx set AVDD AVDD sg13_hv_pmos w=4u l=0.45u
+xmp2 stateb state mx AVDD sg13_hv_pmos w=4u l=0.45u
+xmn1 stateb set VSS VSS sg13_hv_nmos w=1u l=0.45u
+xmn2 stateb state VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* output drivers for 100 fF
+xqp q stateb AVDD AVDD sg13_hv_pmos w=6u l=0.45u ng=2
+xqn q stateb VSS VSS sg13_hv_nmos w=3u l=0.45u
+xqbp qb state AVDD AVDD sg13_hv_pmos w=6u l=0.45u ng=2
+xqbn qb state VSS VSS sg13_hv_nmos w=3u l=0.45u
+
+* 1.2 V copy of q
+xop1 qd state DVDD DVDD sg13_hv_pmos w=2u l=0.45u
+xon1 qd state VSS VSS sg13_hv_nmos w=1u l=0.45u
+xop2 out qd DVDD DVDD sg13_hv_pmos w=4u l=0.45u
+xon2 out qd VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* wire estimates
+cwl outl VSS 3f
+cwr outr VSS 3f
+cwh state VSS 3f
+cwq stateb VSS 3f
+.ends comparator
