@@ -1,0 +1,21 @@
+ORISCA modulator at +0.5 V DC, 256 cycles after start-up
+.param vin = 0.5
+.include $ROOT/benches/modulator_fixture.inc
+
+.control
+set num_threads = 1
+save v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
++ v(xdut.x4p) v(xdut.x4n) v(xdut.vcm) i(vrefp_i)
+* 100 ns ramp, then 32 + 256 cycles
+tran 0.1n 8.164u
+meas tran irefp avg i(vrefp_i) from=996n to=8.164u
+let iref_ma = 1e3 * irefp
+echo "iref_ma = $&iref_ma"
+set wr_singlescale
+set wr_vecnames
+wrdata streams.txt v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
++ v(xdut.x4p) v(xdut.x4n) v(xdut.vcm)
+.endc
+.end
