@@ -24,10 +24,13 @@ vph2 ph2 0 {vdd}
 vph2b ph2b 0 0
 vph1 ph1 0 0
 vph1b ph1b 0 {vdd}
-vy y 0 {vdd}
-vyb yb 0 0
+* DAC gate lines: positive side on REFP, negative side on REFN
+vpu ypu 0 0
+vpd ypd 0 0
+vnu ynu 0 {vdd}
+vnd ynd 0 {vdd}
 
-xdut inp inn refp refn y yb vcm ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b
+xdut inp inn refp refn ypu ypd ynu ynd vcm ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b
 + vbn vbnc vbp vbpc vcmfb x1p x1n avdd 0 integrator1
 
 * DC servo paths and the differential injection

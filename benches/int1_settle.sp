@@ -45,15 +45,17 @@ xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat clkd avdd dvdd 0 clockgen
 vdvdd dvdd 0 pwl(0 0 100n {dvdd})
 clclkd clkd 0 50f
 
-xdut inp inn refp refn y yb vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
+xdr1p y ph2d ph2db ypu ypd avdd 0 dacdrv
+xdr1n yb ph2d ph2db ynu ynd avdd 0 dacdrv
+xdut inp inn refp refn ypu ypd ynu ynd vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + vbn vbnc vbp vbpc vcmfb x1p x1n avdd 0 integrator1
-xload x1p x1n refp refn y yb vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
+xload x1p x1n refp refn ypu ypd ynu ynd vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + vbn vbnc vbp vbpc vcmfb x2p x2n avdd 0 integrator2
 
 .control
 set num_threads = 1
 save v(x1p) v(x1n) v(ph2) v(ph2d) v(avdd)
-tran 0.02n 700n 590n
+tran 0.05n 700n 590n
 let vod = v(x1p) - v(x1n)
 meas tran avdd_now find v(avdd) at = 600n
 let half = avdd_now / 2

@@ -46,8 +46,10 @@ xt1p1 b1p vcm VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
 xt1n1 b1n vcm VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
 xcs1p b1p a1p cap_cmim w=25.77u l=25.77u
 xcs1n b1n a1n cap_cmim w=25.77u l=25.77u
-xd1p refp refn a1p AVDD avdd VSS AVDD VSS dacsw wp=84u wn=26u
-xd1n refp refn a1n VSS AVDD VSS AVDD VSS dacsw wp=84u wn=26u
+xd1pu refp VSS a1p AVDD sg13_hv_pmos w=84u l=0.45u ng=8
+xd1pd refn VSS a1p VSS sg13_hv_nmos w=26u l=0.45u ng=3
+xd1nu refp AVDD a1n AVDD sg13_hv_pmos w=84u l=0.45u ng=8
+xd1nd refn AVDD a1n VSS sg13_hv_nmos w=26u l=0.45u ng=3
 xs1p inx a1p VSS AVDD avdd VSS tgate wn=42u wp=84u ng=4
 xs1n inx a1n VSS AVDD avdd VSS tgate wn=42u wp=84u ng=4
 * load: integrator 2's open input switches, and wire estimates
@@ -99,8 +101,10 @@ xsx2p ax2p vcm AVDD VSS AVDD VSS tgate wn=20u wp=40u ng=2
 xsx2n ax2n vcm AVDD VSS AVDD VSS tgate wn=20u wp=40u ng=2
 xcy2p b2p ay2p cap_cmim w=12.86u l=12.86u
 xcy2n b2n ay2n cap_cmim w=12.86u l=12.86u
-xd2p refp refn ay2p AVDD avdd VSS AVDD VSS dacsw wp=20u wn=8u
-xd2n refp refn ay2n VSS AVDD VSS AVDD VSS dacsw wp=20u wn=8u
+xd2pu refp VSS ay2p AVDD sg13_hv_pmos w=20u l=0.45u ng=2
+xd2pd refn VSS ay2p VSS sg13_hv_nmos w=8u l=0.45u ng=1
+xd2nu refp AVDD ay2n AVDD sg13_hv_pmos w=20u l=0.45u ng=2
+xd2nd refn AVDD ay2n VSS sg13_hv_nmos w=8u l=0.45u ng=1
 * load: a comparator and integrator 3's open input switches
 xl2p o2p l2p VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
 xl2n o2n l2n VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
@@ -150,12 +154,16 @@ xsx3p ax3p vcm AVDD VSS AVDD VSS tgate wn=24u wp=48u ng=2
 xsx3n ax3n vcm AVDD VSS AVDD VSS tgate wn=24u wp=48u ng=2
 xca3p b3p aa3p cap_cmim w=15.76u l=15.76u
 xca3n b3n aa3n cap_cmim w=15.76u l=15.76u
-xda3p refp refn aa3p AVDD avdd VSS AVDD VSS dacsw wp=30u wn=10u
-xda3n refp refn aa3n VSS AVDD VSS AVDD VSS dacsw wp=30u wn=10u
+xda3pu refp VSS aa3p AVDD sg13_hv_pmos w=30u l=0.45u ng=3
+xda3pd refn VSS aa3p VSS sg13_hv_nmos w=10u l=0.45u ng=1
+xda3nu refp AVDD aa3n AVDD sg13_hv_pmos w=30u l=0.45u ng=3
+xda3nd refn AVDD aa3n VSS sg13_hv_nmos w=10u l=0.45u ng=1
 xcb3p b3p ab3p cap_cmim w=12.86u l=12.86u
 xcb3n b3n ab3n cap_cmim w=12.86u l=12.86u
-xdb3p refp refn ab3p AVDD avdd VSS AVDD VSS dacsw wp=20u wn=8u
-xdb3n refp refn ab3n VSS AVDD VSS AVDD VSS dacsw wp=20u wn=8u
+xdb3pu refp VSS ab3p AVDD sg13_hv_pmos w=20u l=0.45u ng=2
+xdb3pd refn VSS ab3p VSS sg13_hv_nmos w=8u l=0.45u ng=1
+xdb3nu refp AVDD ab3n AVDD sg13_hv_pmos w=20u l=0.45u ng=2
+xdb3nd refn AVDD ab3n VSS sg13_hv_nmos w=8u l=0.45u ng=1
 * load: a comparator and integrator 4's open input switches
 xl3p o3p l3p VSS AVDD avdd VSS tgate wn=20u wp=40u ng=2
 xl3n o3n l3n VSS AVDD avdd VSS tgate wn=20u wp=40u ng=2
@@ -205,8 +213,10 @@ xsx4p ax4p vcm AVDD VSS AVDD VSS tgate wn=20u wp=40u ng=2
 xsx4n ax4n vcm AVDD VSS AVDD VSS tgate wn=20u wp=40u ng=2
 xca4p b4p aa4p cap_cmim w=9.08u l=9.08u
 xca4n b4n aa4n cap_cmim w=9.08u l=9.08u
-xda4p refp refn aa4p AVDD avdd VSS AVDD VSS dacsw wp=12u wn=4u
-xda4n refp refn aa4n VSS AVDD VSS AVDD VSS dacsw wp=12u wn=4u
+xda4pu refp VSS aa4p AVDD sg13_hv_pmos w=12u l=0.45u ng=1
+xda4pd refn VSS aa4p VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xda4nu refp AVDD aa4n AVDD sg13_hv_pmos w=12u l=0.45u ng=1
+xda4nd refn AVDD aa4n VSS sg13_hv_nmos w=4u l=0.45u ng=1
 * the Y3 branch sees a ladder tap, about 1.4 kohm, through a tap switch
 xcb4p b4p ab4p cap_cmim w=12.86u l=12.86u
 xcb4n b4n ab4n cap_cmim w=12.86u l=12.86u
@@ -237,11 +247,11 @@ foreach k 1 2 3 4
   let t = (q * tv - 1) / (q + tv + 2)
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
-  let tph = tph - 360 * floor(tph[0] / 360 + 0.5)
   unlet fc ph
   meas ac fc when tdb = 0 fall = 1
   meas ac ph find tph at = $&fc
-  let pm = 180 + ph
+  * phase lag at crossover, taken into (-360, 0]
+  let pm = 180 + ph - 360 * ceil(ph / 360)
   let fc_mhz = fc / 1e6
   let loop_db = tdb[0]
   echo "dm_pm_deg = $&pm"
@@ -253,11 +263,10 @@ foreach k 1 2 3 4
   let tc = (qc * tvc - 1) / (qc + tvc + 2)
   let tcdb = db(tc)
   let tcph = 180 / pi * cph(tc)
-  let tcph = tcph - 360 * floor(tcph[0] / 360 + 0.5)
   unlet fcc phc
   meas ac fcc when tcdb = 0 fall = 1
   meas ac phc find tcph at = $&fcc
-  let pmc = 180 + phc
+  let pmc = 180 + phc - 360 * ceil(phc / 360)
   let fcc_mhz = fcc / 1e6
   echo "cm_pm_deg = $&pmc"
   echo "cm_pm_deg_$k = $&pmc"

@@ -1,13 +1,21 @@
-* Four-input StrongARM comparator with SR latch and 1.2 V output
+* Four-input comparator: static preamplifier, StrongARM latch, SR latch
 .subckt comparator inp inn refp refn lat q qb out AVDD DVDD VSS
 
-* tail and input pairs
+* preamplifier, about 40 uA and a gain near 6
+* The preamplifier keeps the latch's common-mode kick off the ladder taps. Without it
+* the taps move far more than x4 and the two input pairs no longer weigh alike.
+xpinp pren inp psrc VSS sg13_hv_nmos w=4u l=1u ng=2
+xprefn pren refn psrc VSS sg13_hv_nmos w=4u l=1u ng=2
+xpinn prep inn psrc VSS sg13_hv_nmos w=4u l=1u ng=2
+xprefp prep refp psrc VSS sg13_hv_nmos w=4u l=1u ng=2
+xrtail psrc VSS VSS rppd w=0.5u l=38u
+xrloadn AVDD pren VSS rppd w=0.5u l=80u
+xrloadp AVDD prep VSS rppd w=0.5u l=80u
+
+* latch input pair and clocked tail
 xtail tail lat VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
-* 4 um2 a device keeps the pair offset near 7 mV sigma
-xinp left inp tail VSS sg13_hv_nmos w=4u l=1u ng=2
-xrefn left refn tail VSS sg13_hv_nmos w=4u l=1u ng=2
-xinn right inn tail VSS sg13_hv_nmos w=4u l=1u ng=2
-xrefp right refp tail VSS sg13_hv_nmos w=4u l=1u ng=2
+xinl left prep tail VSS sg13_hv_nmos w=2u l=0.5u
+xinr right pren tail VSS sg13_hv_nmos w=2u l=0.5u
 
 * regenerative pair
 xnl outl outr left VSS sg13_hv_nmos w=2u l=0.45u
@@ -51,8 +59,10 @@ xop2 out qd DVDD DVDD sg13_hv_pmos w=4u l=0.45u
 xon2 out qd VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * wire estimates
+cwpn pren VSS 3f
+cwpp prep VSS 3f
 cwl outl VSS 3f
 cwr outr VSS 3f
-cwh state VSS 3f
-cwq stateb VSS 3f
+cws state VSS 3f
+cwb stateb VSS 3f
 .ends comparator

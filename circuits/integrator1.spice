@@ -1,14 +1,16 @@
 * First integrator: x1 += (Cs1/Ci1) (X - Y1), Cs1 = 1 pF, Ci1 = 4 pF
-.subckt integrator1 inp inn refp refn y yb vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
+.subckt integrator1 inp inn refp refn ypu ypd ynu ynd vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + vbn vbnc vbp vbpc vcmfb outp outn AVDD VSS
 
 * input sampling, bottom plate; 150 ohm at ss_hot over 1.15 V to 2.15 V
 xsip inp ap ph1d ph1db AVDD VSS tgate wn=42u wp=84u ng=4
 xsin inn an ph1d ph1db AVDD VSS tgate wn=42u wp=84u ng=4
 
-* DAC, bottom plate; Y = 1 puts REFP on the positive side
-xdp refp refn ap y ph2d ph2db AVDD VSS dacsw wp=84u wn=26u
-xdn refp refn an yb ph2d ph2db AVDD VSS dacsw wp=84u wn=26u
+* DAC, bottom plate; single devices for 150 ohm at ss_hot, Y = 1 puts REFP on the positive side
+xdpu refp ypu ap AVDD sg13_hv_pmos w=84u l=0.45u ng=8
+xdpd refn ypd ap VSS sg13_hv_nmos w=26u l=0.45u ng=3
+xdnu refp ynu an AVDD sg13_hv_pmos w=84u l=0.45u ng=8
+xdnd refn ynd an VSS sg13_hv_nmos w=26u l=0.45u ng=3
 
 * sampling capacitors, top plate towards the OTA
 xcsp bp ap cap_cmim w=25.77u l=25.77u

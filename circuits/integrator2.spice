@@ -1,5 +1,5 @@
 * Second integrator: x2 += 0.5 x1 - 0.25 Y1, Ci2 = 1 pF
-.subckt integrator2 x1p x1n refp refn y yb vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
+.subckt integrator2 x1p x1n refp refn ypu ypd ynu ynd vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + vbn vbnc vbp vbpc vcmfb outp outn AVDD VSS
 
 * x1 branch, 0.5 pF; 300 ohm at ss_hot keeps R_on C under 0.25 ns
@@ -13,8 +13,10 @@ xcxn bn axn cap_cmim w=18.2u l=18.2u
 * Y1 branch, 0.25 pF
 xsyp1 ayp vcm ph1d ph1db AVDD VSS tgate wn=10u wp=20u
 xsyn1 ayn vcm ph1d ph1db AVDD VSS tgate wn=10u wp=20u
-xdp refp refn ayp y ph2d ph2db AVDD VSS dacsw wp=20u wn=8u
-xdn refp refn ayn yb ph2d ph2db AVDD VSS dacsw wp=20u wn=8u
+xdpu refp ypu ayp AVDD sg13_hv_pmos w=20u l=0.45u ng=2
+xdpd refn ypd ayp VSS sg13_hv_nmos w=8u l=0.45u ng=1
+xdnu refp ynu ayn AVDD sg13_hv_pmos w=20u l=0.45u ng=2
+xdnd refn ynd ayn VSS sg13_hv_nmos w=8u l=0.45u ng=1
 xcyp bp ayp cap_cmim w=12.86u l=12.86u
 xcyn bn ayn cap_cmim w=12.86u l=12.86u
 

@@ -1,5 +1,5 @@
 * Fourth integrator: x4 += 0.5 x3 - 0.125 Y2 - 0.25 Y3, Ci4 = 1 pF
-.subckt integrator4 x3p x3n refp refn y2 y2b dacp dacn vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
+.subckt integrator4 x3p x3n refp refn y2pu y2pd y2nu y2nd dacp dacn vcm ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
 + vbn vbnc vbp vbpc vcmfb outp outn AVDD VSS
 
 * x3 branch, 0.5 pF
@@ -13,8 +13,10 @@ xcxn bn axn cap_cmim w=18.2u l=18.2u
 * Y2 branch, 0.125 pF
 xsap1 aap vcm ph1d ph1db AVDD VSS tgate wn=6u wp=12u
 xsan1 aan vcm ph1d ph1db AVDD VSS tgate wn=6u wp=12u
-xdap refp refn aap y2 ph2d ph2db AVDD VSS dacsw wp=12u wn=4u
-xdan refp refn aan y2b ph2d ph2db AVDD VSS dacsw wp=12u wn=4u
+xdapu refp y2pu aap AVDD sg13_hv_pmos w=12u l=0.45u ng=1
+xdapd refn y2pd aap VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xdanu refp y2nu aan AVDD sg13_hv_pmos w=12u l=0.45u ng=1
+xdand refn y2nd aan VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xcap bp aap cap_cmim w=9.08u l=9.08u
 xcan bn aan cap_cmim w=9.08u l=9.08u
 
