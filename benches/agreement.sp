@@ -1,5 +1,10 @@
 ORISCA modulator at +0.5 V DC, 256 cycles after start-up
 .param vin = 0.5
+.include $ROOT/circuits/integrator2.spice
+.include $ROOT/circuits/integrator3.spice
+.include $ROOT/circuits/integrator4.spice
+.include $ROOT/circuits/flash3.spice
+.include $ROOT/circuits/modulator.spice
 .include $ROOT/benches/modulator_fixture.inc
 
 .control

@@ -1,5 +1,5 @@
 First integrator OTA, incremental DC gain across the differential output swing
-* The integrator is held in phase 2 with its DAC at REFP. A 1 Gohm DC path
+* The integrator is held in phase 2 with its DAC at REFP. A 100 Mohm DC path
 * from each output to its virtual ground and a current into the virtual grounds
 * set the output level; a CM servo at the CMFB node stands in for the switched
 * CMFB, which sets no DC level. The gain is v(out)/v(in) of the OTA at 100 Hz.
@@ -34,8 +34,8 @@ xdut inp inn refp refn ypu ypd ynu ynd vcm ph1 ph1b ph1 ph1b ph2 ph2b ph2 ph2b
 + vbn vbnc vbp vbpc vcmfb x1p x1n avdd 0 integrator1
 
 * DC servo paths and the differential injection
-rdp x1p xdut.vgn 1g
-rdn x1n xdut.vgp 1g
+rdp x1p xdut.vgn 100meg
+rdn x1n xdut.vgp 100meg
 iinjp 0 xdut.vgn dc 0 ac 1n
 iinjn 0 xdut.vgp dc 0 ac -1n
 bcm cms 0 v = v(vcmfb) + 10 * ((v(x1p) + v(x1n)) / 2 - v(vcm))
@@ -47,7 +47,7 @@ let gains = vector(9)
 let levels = vector(9)
 let idx = 0
 foreach target -1.0 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1.0
-  let ii = -$target / 2e9
+  let ii = -$target / 2e8
   alter iinjp dc = $&ii
   alter iinjn dc = -$&ii
   op

@@ -21,9 +21,9 @@ binn inn_s 0 v = v(ramp) * 1.65 - v(xd) / 2
 rinp inp_s inp 50
 rinn inn_s inn 50
 
-* DAC decision +1, then -1 from cycle 22 for the step up
-vy y_s 0 pwl(0 0 100n {vdd} 617n {vdd} 617.5n 0)
-vyb yb_s 0 pwl(0 0 617n 0 617.5n {vdd})
+* DAC decision +1, then -1 from cycle 22, after phase 2 has ended, for the step up
+vy y_s 0 pwl(0 0 100n {vdd} 620n {vdd} 620.5n 0)
+vyb yb_s 0 pwl(0 0 620n 0 620.5n {vdd})
 ry y_s y 50
 ryb yb_s yb 50
 

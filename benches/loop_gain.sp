@@ -5,17 +5,18 @@ Loop gain of every OTA in its integrating phase, Tian two-injection probes
 * Sizes follow circuits/integrator1.spice to integrator4.spice.
 * The DM probe breaks both OTA inputs (g side: the gate, f side: the network),
 * the CM probe breaks the CMFB output at the OTA's cmfb pin. Each network is
-* placed four times, for the voltage and the current injection of either
-* probe, so that one AC run gives every loop gain. 1 Gohm paths and a CM servo
+* placed four times, each with its own reference, bias and VCM, for the
+* voltage and the current injection of either probe, so that one AC run
+* gives every loop gain. 100 Mohm paths and a CM servo
 * set the operating point only; they sit far below the loop's band.
 
 vavdd avdd 0 {vdd}
-vrefp refp_s 0 2.15
-vrefn refn_s 0 1.15
+* ---------- integrator 1 ----------
+.subckt loop1 g1p g1n f1p f1n g1c f1c AVDD VSS dv=0 di=0 cv=0 ci=0
+vrefp refp_s VSS 2.15
+vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-* ---------- integrator 1 ----------
-.subckt loop1 g1p g1n f1p f1n g1c f1c refp refn AVDD VSS dv=0 di=0 cv=0 ci=0
 xrv1 refp vcm VSS rppd w=1u l=77u
 xrv2 vcm refn VSS rppd w=1u l=77u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
@@ -61,18 +62,22 @@ cw1p o1p VSS 50f
 cw1n o1n VSS 50f
 cw1a f1p VSS 30f
 cw1b f1n VSS 30f
-rd1p o1p f1n 1g
-rd1n o1n f1p 1g
+rd1p o1p f1n 100meg
+rd1n o1n f1p 100meg
 bs1 s1 VSS v = v(vcmfb) + 10 * ((v(o1p) + v(o1n)) / 2 - v(vcm))
 rs1 s1 f1c 1g
 .ends loop1
 
-x1dv g1p_dv g1n_dv f1p_dv f1n_dv g1c_dv f1c_dv refp refn avdd 0 loop1 dv=1
-x1di g1p_di g1n_di f1p_di f1n_di g1c_di f1c_di refp refn avdd 0 loop1 di=1
-x1cv g1p_cv g1n_cv f1p_cv f1n_cv g1c_cv f1c_cv refp refn avdd 0 loop1 cv=1
-x1ci g1p_ci g1n_ci f1p_ci f1n_ci g1c_ci f1c_ci refp refn avdd 0 loop1 ci=1
+x1dv g1p_dv g1n_dv f1p_dv f1n_dv g1c_dv f1c_dv avdd 0 loop1 dv=1
+x1di g1p_di g1n_di f1p_di f1n_di g1c_di f1c_di avdd 0 loop1 di=1
+x1cv g1p_cv g1n_cv f1p_cv f1n_cv g1c_cv f1c_cv avdd 0 loop1 cv=1
+x1ci g1p_ci g1n_ci f1p_ci f1n_ci g1c_ci f1c_ci avdd 0 loop1 ci=1
 * ---------- integrator 2 ----------
-.subckt loop2 g2p g2n f2p f2n g2c f2c refp refn AVDD VSS dv=0 di=0 cv=0 ci=0
+.subckt loop2 g2p g2n f2p f2n g2c f2c AVDD VSS dv=0 di=0 cv=0 ci=0
+vrefp refp_s VSS 2.15
+vrefn refn_s VSS 1.15
+rrefp refp_s refp 10
+rrefn refn_s refn 10
 xrv1 refp vcm VSS rppd w=1u l=77u
 xrv2 vcm refn VSS rppd w=1u l=77u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
@@ -114,18 +119,22 @@ cw2p o2p VSS 80f
 cw2n o2n VSS 80f
 cw2a f2p VSS 30f
 cw2b f2n VSS 30f
-rd2p o2p f2n 1g
-rd2n o2n f2p 1g
+rd2p o2p f2n 100meg
+rd2n o2n f2p 100meg
 bs2 s2 VSS v = v(vcmfb) + 10 * ((v(o2p) + v(o2n)) / 2 - v(vcm))
 rs2 s2 f2c 1g
 .ends loop2
 
-x2dv g2p_dv g2n_dv f2p_dv f2n_dv g2c_dv f2c_dv refp refn avdd 0 loop2 dv=1
-x2di g2p_di g2n_di f2p_di f2n_di g2c_di f2c_di refp refn avdd 0 loop2 di=1
-x2cv g2p_cv g2n_cv f2p_cv f2n_cv g2c_cv f2c_cv refp refn avdd 0 loop2 cv=1
-x2ci g2p_ci g2n_ci f2p_ci f2n_ci g2c_ci f2c_ci refp refn avdd 0 loop2 ci=1
+x2dv g2p_dv g2n_dv f2p_dv f2n_dv g2c_dv f2c_dv avdd 0 loop2 dv=1
+x2di g2p_di g2n_di f2p_di f2n_di g2c_di f2c_di avdd 0 loop2 di=1
+x2cv g2p_cv g2n_cv f2p_cv f2n_cv g2c_cv f2c_cv avdd 0 loop2 cv=1
+x2ci g2p_ci g2n_ci f2p_ci f2n_ci g2c_ci f2c_ci avdd 0 loop2 ci=1
 * ---------- integrator 3 ----------
-.subckt loop3 g3p g3n f3p f3n g3c f3c refp refn AVDD VSS dv=0 di=0 cv=0 ci=0
+.subckt loop3 g3p g3n f3p f3n g3c f3c AVDD VSS dv=0 di=0 cv=0 ci=0
+vrefp refp_s VSS 2.15
+vrefn refn_s VSS 1.15
+rrefp refp_s refp 10
+rrefn refn_s refn 10
 xrv1 refp vcm VSS rppd w=1u l=77u
 xrv2 vcm refn VSS rppd w=1u l=77u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
@@ -173,18 +182,22 @@ cw3p o3p VSS 80f
 cw3n o3n VSS 80f
 cw3a f3p VSS 30f
 cw3b f3n VSS 30f
-rd3p o3p f3n 1g
-rd3n o3n f3p 1g
+rd3p o3p f3n 100meg
+rd3n o3n f3p 100meg
 bs3 s3 VSS v = v(vcmfb) + 10 * ((v(o3p) + v(o3n)) / 2 - v(vcm))
 rs3 s3 f3c 1g
 .ends loop3
 
-x3dv g3p_dv g3n_dv f3p_dv f3n_dv g3c_dv f3c_dv refp refn avdd 0 loop3 dv=1
-x3di g3p_di g3n_di f3p_di f3n_di g3c_di f3c_di refp refn avdd 0 loop3 di=1
-x3cv g3p_cv g3n_cv f3p_cv f3n_cv g3c_cv f3c_cv refp refn avdd 0 loop3 cv=1
-x3ci g3p_ci g3n_ci f3p_ci f3n_ci g3c_ci f3c_ci refp refn avdd 0 loop3 ci=1
+x3dv g3p_dv g3n_dv f3p_dv f3n_dv g3c_dv f3c_dv avdd 0 loop3 dv=1
+x3di g3p_di g3n_di f3p_di f3n_di g3c_di f3c_di avdd 0 loop3 di=1
+x3cv g3p_cv g3n_cv f3p_cv f3n_cv g3c_cv f3c_cv avdd 0 loop3 cv=1
+x3ci g3p_ci g3n_ci f3p_ci f3n_ci g3c_ci f3c_ci avdd 0 loop3 ci=1
 * ---------- integrator 4 ----------
-.subckt loop4 g4p g4n f4p f4n g4c f4c refp refn AVDD VSS dv=0 di=0 cv=0 ci=0
+.subckt loop4 g4p g4n f4p f4n g4c f4c AVDD VSS dv=0 di=0 cv=0 ci=0
+vrefp refp_s VSS 2.15
+vrefn refn_s VSS 1.15
+rrefp refp_s refp 10
+rrefn refn_s refn 10
 xrv1 refp vcm VSS rppd w=1u l=77u
 xrv2 vcm refn VSS rppd w=1u l=77u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
@@ -227,16 +240,16 @@ cl4p o4p VSS 0.3p
 cl4n o4n VSS 0.3p
 cw4a f4p VSS 30f
 cw4b f4n VSS 30f
-rd4p o4p f4n 1g
-rd4n o4n f4p 1g
+rd4p o4p f4n 100meg
+rd4n o4n f4p 100meg
 bs4 s4 VSS v = v(vcmfb) + 10 * ((v(o4p) + v(o4n)) / 2 - v(vcm))
 rs4 s4 f4c 1g
 .ends loop4
 
-x4dv g4p_dv g4n_dv f4p_dv f4n_dv g4c_dv f4c_dv refp refn avdd 0 loop4 dv=1
-x4di g4p_di g4n_di f4p_di f4n_di g4c_di f4c_di refp refn avdd 0 loop4 di=1
-x4cv g4p_cv g4n_cv f4p_cv f4n_cv g4c_cv f4c_cv refp refn avdd 0 loop4 cv=1
-x4ci g4p_ci g4n_ci f4p_ci f4n_ci g4c_ci f4c_ci refp refn avdd 0 loop4 ci=1
+x4dv g4p_dv g4n_dv f4p_dv f4n_dv g4c_dv f4c_dv avdd 0 loop4 dv=1
+x4di g4p_di g4n_di f4p_di f4n_di g4c_di f4c_di avdd 0 loop4 di=1
+x4cv g4p_cv g4n_cv f4p_cv f4n_cv g4c_cv f4c_cv avdd 0 loop4 cv=1
+x4ci g4p_ci g4n_ci f4p_ci f4n_ci g4c_ci f4c_ci avdd 0 loop4 ci=1
 .control
 set num_threads = 1
 op

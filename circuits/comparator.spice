@@ -1,21 +1,21 @@
 * Four-input comparator: static preamplifier, StrongARM latch, SR latch
 .subckt comparator inp inn refp refn lat q qb out AVDD DVDD VSS
 
-* preamplifier, about 40 uA and a gain near 6
+* preamplifier, about 40 uA and a gain near 5
 * The preamplifier keeps the latch's common-mode kick off the ladder taps. Without it
 * the taps move far more than x4 and the two input pairs no longer weigh alike.
-xpinp pren inp psrc VSS sg13_hv_nmos w=4u l=1u ng=2
-xprefn pren refn psrc VSS sg13_hv_nmos w=4u l=1u ng=2
-xpinn prep inn psrc VSS sg13_hv_nmos w=4u l=1u ng=2
-xprefp prep refp psrc VSS sg13_hv_nmos w=4u l=1u ng=2
+xpinp pren inp psrc VSS sg13_hv_nmos w=8u l=1u ng=4
+xprefn pren refn psrc VSS sg13_hv_nmos w=8u l=1u ng=4
+xpinn prep inn psrc VSS sg13_hv_nmos w=8u l=1u ng=4
+xprefp prep refp psrc VSS sg13_hv_nmos w=8u l=1u ng=4
 xrtail psrc VSS VSS rppd w=0.5u l=38u
-xrloadn AVDD pren VSS rppd w=0.5u l=80u
-xrloadp AVDD prep VSS rppd w=0.5u l=80u
+xrloadn AVDD pren VSS rppd w=0.5u l=100u
+xrloadp AVDD prep VSS rppd w=0.5u l=100u
 
 * latch input pair and clocked tail
 xtail tail lat VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
-xinl left prep tail VSS sg13_hv_nmos w=2u l=0.5u
-xinr right pren tail VSS sg13_hv_nmos w=2u l=0.5u
+xinl left prep tail VSS sg13_hv_nmos w=4u l=0.5u ng=2
+xinr right pren tail VSS sg13_hv_nmos w=4u l=0.5u ng=2
 
 * regenerative pair
 xnl outl outr left VSS sg13_hv_nmos w=2u l=0.45u

@@ -1,12 +1,12 @@
 * Folded-cascode OTA for integrators 3 and 4, ota12 at 0.9 width
 .subckt ota34 inp inn outp outn cmfb vbn vbnc vbp vbpc AVDD VSS
 
-* input pair, 0.54 mA each; inp folds into the outn branch
+* input pair, 0.54 mA and 3.5 mS each, inp folds into the outn branch
 xm1 fn inp tail VSS sg13_hv_nmos w=57.6u l=0.6u ng=7
 xm2 fp inn tail VSS sg13_hv_nmos w=57.6u l=0.6u ng=7
 xm0 tail vbn VSS VSS sg13_hv_nmos w=270u l=1.0u ng=27
 
-* PMOS sources 0.72 mA, cascodes 0.18 mA, both at the bias density
+* PMOS sources 0.72 mA, cascodes 0.18 mA, at the bias density
 xm3 fp vbp AVDD AVDD sg13_hv_pmos w=576u l=0.6u ng=36
 xm4 fn vbp AVDD AVDD sg13_hv_pmos w=576u l=0.6u ng=36
 xm5 outp vbpc fp AVDD sg13_hv_pmos w=144u l=0.6u ng=9

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who worked concrete cases through it by hand. A second review of the plan
+against the specification added cases C1 and C2. Nothing in either review was
+simulated; the last column names the bench or run that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - serious
+     - Two 700 ohm switches in series with the 1 pF sampling capacitor add a
+       1.4 ns pole beside the OTA's 1.3 ns, so a full-scale step of the first
+       integrator needs 14.5 to 16 ns at ss_hot against 12 ns.
+     - Switch budget as R_on Cs: bottom plate at most 150 ohm and top plate at
+       most 250 ohm at ss_hot, OTA time constant at most 1.0 ns, phi2d at most
+       0.5 ns after phi2, settling timed from the rising edge of phi2.
+     - ``int1_settle`` at every corner, with the clock generator, the real
+       switches, the 10 ohm reference source and the second integrator as
+       load. ss_hot is the crossing of slow devices, 85 C, 2.97 V and cap wcs.
+   * - R2
+     - serious
+     - The ladder DAC error passes the cancellation as
+       -4 z^-1 (1 - z^-1)^3 ED. At the locked 0.2 LSB it alone brings the
+       dynamic range down to 74.7 dB, so the 78 dB stretch row fails.
+     - The ladder is designed for 0.05 LSB. The locked 0.2 LSB stays.
+     - ``ladder`` bench, worst of 30 mismatch samples, printed beside the
+       0.05 LSB design target. The model part (``model_dr`` with each sample's
+       INL) waits for the model and is in the pending list.
+   * - R3
+     - serious
+     - The CPU budget ignored samples and faults and came to 33 to 60 minutes
+       on 8 cores.
+     - CPU table counted by runs, ladder samples at tt only, faults on short
+       benches.
+     - CPU time of each bench and CI's wall time in the README, from the run
+       that made them.
+   * - R4
+     - minor
+     - The supply current items added to 12.2 mA, not the 11 mA stated.
+     - Totals corrected to 14 mA and 46 mW with the larger first OTA.
+     - ``modulator.power_mw``.
+   * - R5
+     - minor
+     - With REFP and the inputs at full value while AVDD ramps, the PMOS
+       switch on REFP forward-biases its well and about 145 mA flows through
+       the 10 ohm source for over 40 ns.
+     - REFP, REFN, INP, INN, IBIAS and CLK ramp with AVDD. Start-up counts from
+       the end of the ramp and power is averaged after start-up.
+     - ``modulator`` bench from power-up, its ``startup`` row, and the peak
+       reference current ``iref_peak_ma`` that it prints.
+   * - R6
+     - note
+     - 0.5 mA of ladder and VCM current through 2 x 10 ohm shifts a 0.5 V
+       decoded mean by 0.25 %FS, half of the conversion limit.
+     - Ladder and VCM divider draw at most 0.25 mA (0.12 %FS). The model is to
+       carry the same drop.
+     - ``modulator`` and ``agreement`` print the reference current
+       ``iref_ma``. The model part is pending with the model.
+   * - C1
+     - serious
+     - A DC decoded mean cannot see stages 2 and 3. If Y2 or its cancellation
+       were wrong, the (1 - z^-1)^2 and (1 - z^-1)^3 paths add nothing to a
+       mean, so every conversion row passes while the converter is only a
+       second-order single-bit loop (about 49 dB instead of 72 dB).
+     - A transistor run with an in-band sine, decoded by cancel.sv, whose
+       SNDR must exceed what Y1 alone can reach (about 43 dB at -6 dBFS).
+     - See the pending list for its status.
+   * - C2
+     - serious
+     - Timing settle_ns against the value held at the end of a normal phase 2
+       passes an integrator that has not settled, because that value is
+       itself 0.3 percent short; a phase 2 shorter than 12 ns would pass any
+       OTA.
+     - The final value comes from the same step with CLK held in phase 2 for
+       70 ns, settle_ns is timed against it, and the normal phase-2 window is
+       printed and held to at least 12 ns.
+     - ``int1_settle`` (``settle_ns``, ``phi2_window_ns``).
