@@ -8,14 +8,21 @@ brefp refp_s 0 v = v(ramp) * 2.15
 brefn refn_s 0 v = v(ramp) * 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
+* on-chip reference routing, estimate
+cwrp refp 0 300f
+cwrn refn 0 300f
 xrv1 refp vcm 0 rppd w=1u l=77u
 xrv2 vcm refn 0 rppd w=1u l=77u
-xcv vcm 0 cap_cmim w=36.46u l=36.46u
+xcv1 vcm 0 cap_cmim w=36.46u l=36.46u
+xcv2 vcm 0 cap_cmim w=36.46u l=36.46u
+xcv3 vcm 0 cap_cmim w=36.46u l=36.46u
+xcv4 vcm 0 cap_cmim w=36.46u l=36.46u
+xcv5 vcm 0 cap_cmim w=36.46u l=36.46u
 bibias avdd ibias i = v(ramp) * 20u
 xbias ibias vbn vbnc vbp vbpc vcmfb avdd 0 bias
 
 * input: +1 V, a 0 V cycle at 20 that takes x1 to -0.25 V, then +1 V again
-bx xd 0 v = v(ramp) * pwl(time, 0, 1, 553n, 1, 554n, 0, 581n, 0, 582n, 1)
+bx xd 0 v = v(ramp) * pwl(time, 0, 1, 553n, 1, 554n, 0, 581n, 0, 582n, 1, 1, 1)
 binp inp_s 0 v = v(ramp) * 1.65 + v(xd) / 2
 binn inn_s 0 v = v(ramp) * 1.65 - v(xd) / 2
 rinp inp_s inp 50

@@ -1,116 +1,168 @@
-* two-phase clock generator
+* Non-overlapping two-phase clock generator with delayed phases
 .subckt clockgen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat clkd AVDD DVDD VSS
-* input
-xnin1 clkb clk VSS VSS sg13_hv_nmos w=1u l=0.45u
-xpin1 clkb clk AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xnin2 clkt clkb VSS VSS sg13_hv_nmos w=1u l=0.45u
-xpin2 clkt clkb AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-* phase 1
-xnnd1a p1n fq2 nd1_s VSS sg13_hv_nmos w=2u l=0.45u
-xnnd1b nd1_s clkt VSS VSS sg13_hv_nmos w=2u l=0.45u
-xpnd1a p1n fq2 AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xpnd1b p1n clkt AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xndly1_0 dly1_0 p1n VSS VSS sg13_hv_nmos w=0.5u l=0.7u
-xpdly1_0 dly1_0 p1n AVDD AVDD sg13_hv_pmos w=1.5u l=0.7u
-xndly1_1 dly1_1 dly1_0 VSS VSS sg13_hv_nmos w=0.5u l=0.7u
-xpdly1_1 dly1_1 dly1_0 AVDD AVDD sg13_hv_pmos w=1.5u l=0.7u
-xnng1a g1 dly1_1 ng1_s VSS sg13_hv_nmos w=2u l=0.45u
-xnng1b ng1_s p1n VSS VSS sg13_hv_nmos w=2u l=0.45u
-xpng1a g1 dly1_1 AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xpng1b g1 p1n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xnq1 q1 g1 VSS VSS sg13_hv_nmos w=1u l=0.45u
-xpq1 q1 g1 AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xnfq1 fq1 g1 VSS VSS sg13_hv_nmos w=0.5u l=0.55u
-xpfq1 fq1 g1 AVDD AVDD sg13_hv_pmos w=1.5u l=0.55u
-xna1 a1 p1n VSS VSS sg13_hv_nmos w=1u l=0.45u
-xpa1 a1 p1n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xntp1 p1n AVDD p1m VSS sg13_hv_nmos w=1u l=0.45u
-xptp1 p1n VSS p1m AVDD sg13_hv_pmos w=3.5u l=0.45u
-xntg1 g1 AVDD g1m VSS sg13_hv_nmos w=1u l=0.45u
-xptg1 g1 VSS g1m AVDD sg13_hv_pmos w=3.5u l=0.45u
-xnbp11 bp1_1 p1m VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbp11 bp1_1 p1m AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbp12 bp1_2 bp1_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbp12 bp1_2 bp1_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbp13 ph1 bp1_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbp13 ph1 bp1_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-xnbpb11 bpb1_1 a1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbpb11 bpb1_1 a1 AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbpb12 bpb1_2 bpb1_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbpb12 bpb1_2 bpb1_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbpb13 ph1b bpb1_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbpb13 ph1b bpb1_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-xnbd11 bd1_1 q1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbd11 bd1_1 q1 AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbd12 bd1_2 bd1_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbd12 bd1_2 bd1_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbd13 ph1d bd1_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbd13 ph1d bd1_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-xnbdb11 bdb1_1 g1m VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbdb11 bdb1_1 g1m AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbdb12 bdb1_2 bdb1_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbdb12 bdb1_2 bdb1_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbdb13 ph1db bdb1_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbdb13 ph1db bdb1_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-* phase 2
-xnnd2a p2n fq1 nd2_s VSS sg13_hv_nmos w=2u l=0.45u
-xnnd2b nd2_s clkb VSS VSS sg13_hv_nmos w=2u l=0.45u
-xpnd2a p2n fq1 AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xpnd2b p2n clkb AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xndly2_0 dly2_0 p2n VSS VSS sg13_hv_nmos w=0.5u l=0.7u
-xpdly2_0 dly2_0 p2n AVDD AVDD sg13_hv_pmos w=1.5u l=0.7u
-xndly2_1 dly2_1 dly2_0 VSS VSS sg13_hv_nmos w=0.5u l=0.7u
-xpdly2_1 dly2_1 dly2_0 AVDD AVDD sg13_hv_pmos w=1.5u l=0.7u
-xnng2a g2 dly2_1 ng2_s VSS sg13_hv_nmos w=2u l=0.45u
-xnng2b ng2_s p2n VSS VSS sg13_hv_nmos w=2u l=0.45u
-xpng2a g2 dly2_1 AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xpng2b g2 p2n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xnq2 q2 g2 VSS VSS sg13_hv_nmos w=1u l=0.45u
-xpq2 q2 g2 AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xnfq2 fq2 g2 VSS VSS sg13_hv_nmos w=0.5u l=0.55u
-xpfq2 fq2 g2 AVDD AVDD sg13_hv_pmos w=1.5u l=0.55u
-xna2 a2 p2n VSS VSS sg13_hv_nmos w=1u l=0.45u
-xpa2 a2 p2n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
-xntp2 p2n AVDD p2m VSS sg13_hv_nmos w=1u l=0.45u
-xptp2 p2n VSS p2m AVDD sg13_hv_pmos w=3.5u l=0.45u
-xntg2 g2 AVDD g2m VSS sg13_hv_nmos w=1u l=0.45u
-xptg2 g2 VSS g2m AVDD sg13_hv_pmos w=3.5u l=0.45u
-xnbp21 bp2_1 p2m VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbp21 bp2_1 p2m AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbp22 bp2_2 bp2_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbp22 bp2_2 bp2_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbp23 ph2 bp2_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbp23 ph2 bp2_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-xnbpb21 bpb2_1 a2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbpb21 bpb2_1 a2 AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbpb22 bpb2_2 bpb2_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbpb22 bpb2_2 bpb2_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbpb23 ph2b bpb2_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbpb23 ph2b bpb2_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-xnbd21 bd2_1 q2 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbd21 bd2_1 q2 AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbd22 bd2_2 bd2_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbd22 bd2_2 bd2_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbd23 ph2d bd2_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbd23 ph2d bd2_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-xnbdb21 bdb2_1 g2m VSS VSS sg13_hv_nmos w=1.5u l=0.45u
-xpbdb21 bdb2_1 g2m AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
-xnbdb22 bdb2_2 bdb2_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-xpbdb22 bdb2_2 bdb2_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
-xnbdb23 ph2db bdb2_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
-xpbdb23 ph2db bdb2_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
-* latch strobe
-xnlat lat bp1_2 VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2
-xplat lat bp1_2 AVDD AVDD sg13_hv_pmos w=27u l=0.45u ng=6
+
+* clock input
+xclk_inv_n clk_inv clk VSS VSS sg13_hv_nmos w=1u l=0.45u
+xclk_inv_p clk_inv clk AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xclk_buf_n clk_buf clk_inv VSS VSS sg13_hv_nmos w=1u l=0.45u
+xclk_buf_p clk_buf clk_inv AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+
+* Each phase starts only after the other phase's delayed copy has ended (ph2_done,
+* ph1_done), so ph1d never overlaps ph2 and ph2d never overlaps ph1 at any corner.
+* The done signal sits on the top device of the stack because it is the late input.
+
+* phase 1 set gate
+xnand1_n_top ph1_n ph2_done nand1_mid VSS sg13_hv_nmos w=2u l=0.45u
+xnand1_n_bot nand1_mid clk_buf VSS VSS sg13_hv_nmos w=2u l=0.45u
+xnand1_p_top ph1_n ph2_done AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xnand1_p_bot ph1_n clk_buf AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+
+* phase 1 delay for ph1d
+xdelay1a_n ph1_late_p ph1_n VSS VSS sg13_hv_nmos w=0.5u l=0.76u   $ L sets the 0.3 to 0.6 ns ph1d delay
+xdelay1a_p ph1_late_p ph1_n AVDD AVDD sg13_hv_pmos w=1.5u l=0.76u
+xdelay1b_n ph1_late_n ph1_late_p VSS VSS sg13_hv_nmos w=0.5u l=0.76u
+xdelay1b_p ph1_late_n ph1_late_p AVDD AVDD sg13_hv_pmos w=1.5u l=0.76u
+
+* ph1d request, high while ph1 or its late copy is active
+xstretch1_n_top ph1d_req ph1_late_n stretch1_mid VSS sg13_hv_nmos w=2u l=0.45u
+xstretch1_n_bot stretch1_mid ph1_n VSS VSS sg13_hv_nmos w=2u l=0.45u
+xstretch1_p_top ph1d_req ph1_late_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xstretch1_p_bot ph1d_req ph1_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xph1d_n_n ph1d_n ph1d_req VSS VSS sg13_hv_nmos w=1u l=0.45u
+xph1d_n_p ph1d_n ph1d_req AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u       $ fast rise aligns ph1d with ph1db
+xph1_done_n ph1_done ph1d_req VSS VSS sg13_hv_nmos w=0.5u l=0.45u   $ small, slow rise keeps ph1d-ph2 gap
+xph1_done_p ph1_done ph1d_req AVDD AVDD sg13_hv_pmos w=2.5u l=0.45u
+
+* phase 1 complements
+* The true outputs take their gate input through an always-on transmission gate, which
+* stands in for the inverter delay of the complement path.
+xph1_req_n ph1_req ph1_n VSS VSS sg13_hv_nmos w=0.6u l=0.45u   $ weak pull-down aligns ph1b rise with ph1 fall
+xph1_req_p ph1_req ph1_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xmatch1_n ph1_n AVDD ph1_n_matched VSS sg13_hv_nmos w=1u l=0.45u
+xmatch1_p ph1_n VSS ph1_n_matched AVDD sg13_hv_pmos w=2u l=0.45u
+xmatch1d_n ph1d_req AVDD ph1d_req_matched VSS sg13_hv_nmos w=1u l=0.45u
+xmatch1d_p ph1d_req VSS ph1d_req_matched AVDD sg13_hv_pmos w=2u l=0.45u
+
+* phase 2 set gate
+xnand2_n_top ph2_n ph1_done nand2_mid VSS sg13_hv_nmos w=2u l=0.45u
+xnand2_n_bot nand2_mid clk_inv VSS VSS sg13_hv_nmos w=2u l=0.45u
+xnand2_p_top ph2_n ph1_done AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xnand2_p_bot ph2_n clk_inv AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+
+* phase 2 delay for ph2d
+xdelay2a_n ph2_late_p ph2_n VSS VSS sg13_hv_nmos w=0.5u l=0.76u
+xdelay2a_p ph2_late_p ph2_n AVDD AVDD sg13_hv_pmos w=1.5u l=0.76u
+xdelay2b_n ph2_late_n ph2_late_p VSS VSS sg13_hv_nmos w=0.5u l=0.76u
+xdelay2b_p ph2_late_n ph2_late_p AVDD AVDD sg13_hv_pmos w=1.5u l=0.76u
+
+* ph2d request
+xstretch2_n_top ph2d_req ph2_late_n stretch2_mid VSS sg13_hv_nmos w=2u l=0.45u
+xstretch2_n_bot stretch2_mid ph2_n VSS VSS sg13_hv_nmos w=2u l=0.45u
+xstretch2_p_top ph2d_req ph2_late_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xstretch2_p_bot ph2d_req ph2_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xph2d_n_n ph2d_n ph2d_req VSS VSS sg13_hv_nmos w=1u l=0.45u
+xph2d_n_p ph2d_n ph2d_req AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph2_done_n ph2_done ph2d_req VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xph2_done_p ph2_done ph2d_req AVDD AVDD sg13_hv_pmos w=2.5u l=0.45u
+
+* phase 2 complements
+xph2_req_n ph2_req ph2_n VSS VSS sg13_hv_nmos w=0.6u l=0.45u
+xph2_req_p ph2_req ph2_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
+xmatch2_n ph2_n AVDD ph2_n_matched VSS sg13_hv_nmos w=1u l=0.45u
+xmatch2_p ph2_n VSS ph2_n_matched AVDD sg13_hv_pmos w=2u l=0.45u
+xmatch2d_n ph2d_req AVDD ph2d_req_matched VSS sg13_hv_nmos w=1u l=0.45u
+xmatch2d_p ph2d_req VSS ph2d_req_matched AVDD sg13_hv_pmos w=2u l=0.45u
+
+* output drivers
+* Three stages with a fan-out of about five. The last stage gives 0.42 ns edges into
+* 1.5 pF at ss_hot, and PMOS is three times NMOS for equal rise and fall.
+xph1_1n ph1_1 ph1_n_matched VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph1_1p ph1_1 ph1_n_matched AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph1_2n ph1_2 ph1_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph1_2p ph1_2 ph1_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph1_3n ph1 ph1_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph1_3p ph1 ph1_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+xph1b_1n ph1b_1 ph1_req VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph1b_1p ph1b_1 ph1_req AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph1b_2n ph1b_2 ph1b_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph1b_2p ph1b_2 ph1b_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph1b_3n ph1b ph1b_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph1b_3p ph1b ph1b_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+xph1d_1n ph1d_1 ph1d_n VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph1d_1p ph1d_1 ph1d_n AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph1d_2n ph1d_2 ph1d_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph1d_2p ph1d_2 ph1d_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph1d_3n ph1d ph1d_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph1d_3p ph1d ph1d_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+xph1db_1n ph1db_1 ph1d_req_matched VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph1db_1p ph1db_1 ph1d_req_matched AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph1db_2n ph1db_2 ph1db_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph1db_2p ph1db_2 ph1db_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph1db_3n ph1db ph1db_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph1db_3p ph1db ph1db_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+xph2_1n ph2_1 ph2_n_matched VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph2_1p ph2_1 ph2_n_matched AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph2_2n ph2_2 ph2_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph2_2p ph2_2 ph2_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph2_3n ph2 ph2_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph2_3p ph2 ph2_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+xph2b_1n ph2b_1 ph2_req VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph2b_1p ph2b_1 ph2_req AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph2b_2n ph2b_2 ph2b_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph2b_2p ph2b_2 ph2b_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph2b_3n ph2b ph2b_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph2b_3p ph2b ph2b_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+xph2d_1n ph2d_1 ph2d_n VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph2d_1p ph2d_1 ph2d_n AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph2d_2n ph2d_2 ph2d_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph2d_2p ph2d_2 ph2d_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph2d_3n ph2d ph2d_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph2d_3p ph2d ph2d_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+xph2db_1n ph2db_1 ph2d_req_matched VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+xph2db_1p ph2db_1 ph2d_req_matched AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u
+xph2db_2n ph2db_2 ph2db_1 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+xph2db_2p ph2db_2 ph2db_1 AVDD AVDD sg13_hv_pmos w=24u l=0.45u ng=5
+xph2db_3n ph2db ph2db_2 VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8
+xph2db_3p ph2db ph2db_2 AVDD AVDD sg13_hv_pmos w=120u l=0.45u ng=24
+
+* comparator strobe, a copy of ph1 for 0.3 pF
+xlat_n lat ph1_2 VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2
+xlat_p lat ph1_2 AVDD AVDD sg13_hv_pmos w=27u l=0.45u ng=6
+
 * logic clock
-xncdin cd_in bp2_2 VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2
-xpcdin cd_in bp2_2 AVDD AVDD sg13_hv_pmos w=27u l=0.45u ng=6
-xncd0 cd0 cd_in VSS VSS sg13_hv_nmos w=0.5u l=1.6u
-xpcd0 cd0 cd_in AVDD AVDD sg13_hv_pmos w=1.5u l=1.6u
-xncd1 cd1 cd0 VSS VSS sg13_hv_nmos w=0.5u l=1.6u
-xpcd1 cd1 cd0 AVDD AVDD sg13_hv_pmos w=1.5u l=1.6u
-xncd2 cd2 cd1 VSS VSS sg13_hv_nmos w=0.5u l=1.6u
-xpcd2 cd2 cd1 AVDD AVDD sg13_hv_pmos w=1.5u l=1.6u
-xnclkd clkd cd2 VSS VSS sg13_hv_nmos w=2u l=0.45u
-xpclkd clkd cd2 DVDD DVDD sg13_hv_pmos w=16u l=0.45u ng=4
+* The first inverter copies the strobe driver so that ph1_2 and ph2_2 carry equal loads.
+* The long-L chain after it delays clkd by 2 to 4 ns from the rise of ph2.
+xclkd_0n clkd_0 ph2_2 VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2
+xclkd_0p clkd_0 ph2_2 AVDD AVDD sg13_hv_pmos w=27u l=0.45u ng=6
+xclkd_1n clkd_1 clkd_0 VSS VSS sg13_hv_nmos w=0.5u l=1.6u
+xclkd_1p clkd_1 clkd_0 AVDD AVDD sg13_hv_pmos w=1.5u l=1.6u
+xclkd_2n clkd_2 clkd_1 VSS VSS sg13_hv_nmos w=0.5u l=1.6u
+xclkd_2p clkd_2 clkd_1 AVDD AVDD sg13_hv_pmos w=1.5u l=1.6u
+xclkd_3n clkd_3 clkd_2 VSS VSS sg13_hv_nmos w=0.5u l=1.6u
+xclkd_3p clkd_3 clkd_2 AVDD AVDD sg13_hv_pmos w=1.5u l=1.6u
+
+* 1.2 V output stage
+* HV devices on DVDD, since the gate swings to AVDD. The PMOS sees only 1.08 V of drive
+* at ss, hence its width.
+xclkd_n clkd clkd_3 VSS VSS sg13_hv_nmos w=2u l=0.45u
+xclkd_p clkd clkd_3 DVDD DVDD sg13_hv_pmos w=16u l=0.45u ng=4
+
+* wiring, estimates
+cwire_ph1_2 ph1_2 VSS 10f
+cwire_ph1b_2 ph1b_2 VSS 10f
+cwire_ph1d_2 ph1d_2 VSS 10f
+cwire_ph1db_2 ph1db_2 VSS 10f
+cwire_ph2_2 ph2_2 VSS 10f
+cwire_ph2b_2 ph2b_2 VSS 10f
+cwire_ph2d_2 ph2d_2 VSS 10f
+cwire_ph2db_2 ph2db_2 VSS 10f
+cwire_ph1_done ph1_done VSS 5f
+cwire_ph2_done ph2_done VSS 5f
 .ends clockgen
