@@ -1,5 +1,7 @@
 ORISCA modulator at +0.5 V DC, 256 cycles after start-up
 .param vin = 0.5
+* reltol 1e-3 for this long run: it takes less than half the time of 1e-4
+.options reltol=1e-3
 .include $ROOT/circuits/integrator2.spice
 .include $ROOT/circuits/integrator3.spice
 .include $ROOT/circuits/integrator4.spice

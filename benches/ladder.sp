@@ -14,8 +14,10 @@ xladder refp refn
 + 0 ladder
 
 * enables
-von on 0 {vdd}
-voff off 0 0
+von on_source 0 {vdd}
+voff off_source 0 0
+ron on_source on 50
+roff off_source off 50
 
 * tap switches
 * The flash's full set of sixteen switches is repeated once for each level, with only that

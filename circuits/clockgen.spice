@@ -30,7 +30,7 @@ xstretch1_p_top ph1d_req ph1_late_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
 xstretch1_p_bot ph1d_req ph1_n AVDD AVDD sg13_hv_pmos w=3u l=0.45u
 xph1d_n_n ph1d_n ph1d_req VSS VSS sg13_hv_nmos w=1u l=0.45u
 xph1d_n_p ph1d_n ph1d_req AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u       $ fast rise aligns ph1d with ph1db
-xph1_done_n ph1_done ph1d_req VSS VSS sg13_hv_nmos w=0.5u l=0.45u   $ small, slow rise keeps ph1d-ph2 gap
+xph1_done_n ph1_done ph1d_req VSS VSS sg13_hv_nmos w=0.5u l=0.45u   $ its rise sets the ph1d to ph2 gap
 xph1_done_p ph1_done ph1d_req AVDD AVDD sg13_hv_pmos w=2.5u l=0.45u
 
 * phase 1 complements
@@ -74,7 +74,7 @@ xmatch2d_n ph2d_req AVDD ph2d_req_matched VSS sg13_hv_nmos w=1u l=0.45u
 xmatch2d_p ph2d_req VSS ph2d_req_matched AVDD sg13_hv_pmos w=2u l=0.45u
 
 * output drivers
-* Three stages with a fan-out of about five. The last stage gives 0.42 ns edges into
+* Three stages with a fan-out of about five. The last stage gives 0.43 ns edges into
 * 1.5 pF at ss_hot, and PMOS is three times NMOS for equal rise and fall.
 xph1_1n ph1_1 ph1_n_matched VSS VSS sg13_hv_nmos w=1.5u l=0.45u
 xph1_1p ph1_1 ph1_n_matched AVDD AVDD sg13_hv_pmos w=4.5u l=0.45u

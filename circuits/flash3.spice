@@ -13,8 +13,11 @@ xcmp4 x4p x4n tap15 tap13 lat q4 qb4 t4 AVDD DVDD VSS comparator
 xcmp5 x4p x4n tap16 tap12 lat q5 qb5 t5 AVDD DVDD VSS comparator
 xcmp6 x4p x4n tap17 tap11 lat q6 qb6 t6 AVDD DVDD VSS comparator
 
-* one-hot select during ph2d, levels 0 and 7 need two inputs
-* ph2d sits at the top of each stack because it arrives last
+* one-hot select, gated by ph2d
+* Level j is t(j-1) and not t(j), taken from the 3.3 V q and qb. Each NAND gives the
+* switch's selb and an inverter its sel, so ph2d needs no complement of its own. ph2d
+* sits at the top of each stack because it arrives last. Levels 0 and 7 have two inputs,
+* so their NMOS are 2u against 3u in the three-high stacks.
 * level 0
 xsp00 selb0 ph2d AVDD AVDD sg13_hv_pmos w=2u l=0.45u
 xsp01 selb0 qb0 AVDD AVDD sg13_hv_pmos w=2u l=0.45u
@@ -85,6 +88,7 @@ xip7 sel7 selb7 AVDD AVDD sg13_hv_pmos w=4u l=0.45u
 xin7 sel7 selb7 VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * tap switches, level j takes taps 4j and 28-4j
+* 6u and 12u settle 0.25 pF to 1 mV in 6.2 ns at ss_hot through the ladder
 xswp0 tap0 dacp sel0 selb0 AVDD VSS tgate wn=6u wp=12u
 xswn0 tap28 dacn sel0 selb0 AVDD VSS tgate wn=6u wp=12u
 xswp1 tap4 dacp sel1 selb1 AVDD VSS tgate wn=6u wp=12u
