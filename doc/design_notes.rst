@@ -34,8 +34,67 @@ ota34 too slow
    At half the width of ota12, integrator 3 needed 10.5 ns to reach 0.5
    percent. ota34 is now ota12 at 0.9 of its width.
 
+Comparators and flash
+---------------------
+
+Comparator repeating its last decision
+   The NAND SR latch loaded the StrongARM outputs directly, and its gate
+   capacitance depended on the stored state, so at +-1 mV the comparator
+   repeated its previous decision. Inverters now sit between the latch outputs
+   and a NOR SR latch.
+
+Outer flash thresholds off by more than 35 mV
+   A four-input StrongARM with the ladder taps directly on its gates let the
+   tail's common-mode kick move the unbuffered taps by about 220 mV, against
+   66 mV on x4. The two input pairs then weighed differently, and the other
+   comparators' decisions kicked the taps by about 10 mV differentially. Seven
+   of 22 codes were wrong at tt. A static four-input preamplifier now drives a
+   two-input latch.
+
+Comparator offset marginal
+   With 4u/1u inputs and a preamplifier gain of 3 the offset was 11.1 mV sigma
+   (33 mV at 3 sigma, against 35 mV). 8u/1u inputs, longer loads for a gain
+   near 5 and a 4u/0.5u latch pair give 6.8 mV sigma.
+
+Clock generator and ladder
+--------------------------
+
+ph1d overlapping ph2
+   In the first clock generator ph1d fell only 0.28 ns after ph1 at tt (0.23
+   ns at ff_cold), and the 10 percent crossings of ph1d and ph2 overlapped by
+   about 85 ps. Longer delay inverters (L = 0.76 um), a separate small inverter
+   into the set gate and a larger final stage for faster edges fixed it. Each
+   phase now starts only after the other phase's delayed copy has ended.
+
+ph1b ahead of ph1
+   ph1b rose 70 to 100 ps before ph1 fell, because the always-on transmission
+   gate that matches the complement path is slow on a rising input. A weaker
+   pull-down in the complement inverter and a stronger pull-up on the ph1d
+   driver brought the skew to 43 ps or less.
+
+CLKD too late
+   A chain of four L = 3 um inverters delayed CLKD by 8 to 12 ns. Three
+   L = 1.6 um inverters replace it, fed from the phase-2 pre-driver behind a
+   copy of the lat driver, so that both phases carry equal loads.
+
+Ladder end taps
+   A subcircuit cannot short two of its own ports, and the kit's Rparasitic is
+   not accepted in place of a wire, so REFP and REFN reach tap 28 and tap 0
+   through short wide rsil straps of about 1.3 ohm. They sit outside the 28
+   units and leave the ratios alone.
+
+Inline comments
+   A ``*`` comment after a device line is read as part of the netlist, and
+   signoff reported a subcircuit mismatch. Inline comments use ``$``.
+
 Benches and simulation
 ----------------------
+
+Ladder bench with floating DAC nodes
+   With all tap switches open, the DAC nodes floated, the operating point
+   failed and ngspice quietly fell back to a transient one. The bench now
+   repeats the switch set once for each level, with only that level's pair
+   closed, so one operating point gives all eight levels.
 
 Loop gain copies coupled through the reference
    The four copies of each phase-2 network (voltage and current injection, DM
