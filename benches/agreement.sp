@@ -1,7 +1,9 @@
-ORISCA modulator at +0.5 V DC, 256 cycles after start-up
-.param vin = 0.5
-* reltol 1e-3 for this long run: it takes less than half the time of 1e-4
-.options reltol=1e-3
+ORISCA modulator at +0.5 V DC, then with a -6 dBFS sine, 256 cycles after start-up each
+vsig vsig vsine 0.5
+vsine vsine 0 sin(0 0 558.0357k)
+* reltol 1e-3, trap and a 1 ns step ceiling for this long run: 2.3 times faster than
+* gear at a 0.2 ns ceiling on a 20-cycle run, with the same supply power to 0.1 percent
+.options reltol=1e-3 method=trap
 .include $ROOT/circuits/integrator2.spice
 .include $ROOT/circuits/integrator3.spice
 .include $ROOT/circuits/integrator4.spice
@@ -15,13 +17,20 @@ save v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
 + v(xdut.x4p) v(xdut.x4n) v(xdut.vcm) i(vrefp_i)
 * 100 ns ramp, then 32 + 256 cycles
-tran 0.1n 8.164u
+tran 0.1n 8.164u 0 1n
 meas tran irefp avg i(vrefp_i) from=996n to=8.164u
 let iref_ma = 1e3 * irefp
 echo "iref_ma = $&iref_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata streams.txt v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
+wrdata streams_dc.txt v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
++ v(xdut.x4p) v(xdut.x4n) v(xdut.vcm)
+* the same run with a sine of 64 cycles a period, 558 kHz
+alter vsig dc = 0
+alter @vsine[sin] = [ 0 0.5 558.0357k ]
+tran 0.1n 8.164u 0 1n
+wrdata streams_sine.txt v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
 + v(xdut.x4p) v(xdut.x4n) v(xdut.vcm)
 .endc

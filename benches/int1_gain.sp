@@ -9,8 +9,8 @@ vrefp refp_s 0 2.15
 vrefn refn_s 0 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm 0 rppd w=1u l=77u
-xrv2 vcm refn 0 rppd w=1u l=77u
+xrv1 refp vcm 0 rppd w=2u l=55u
+xrv2 vcm refn 0 rppd w=2u l=55u
 xcv vcm 0 cap_cmim w=36.46u l=36.46u
 iibias avdd ibias 20u
 xbias ibias vbn vbnc vbp vbpc vcmfb avdd 0 bias

@@ -11,8 +11,8 @@ rrefn refn_s refn 10
 * on-chip reference routing, estimate
 cwrp refp 0 300f
 cwrn refn 0 300f
-xrv1 refp vcm 0 rppd w=1u l=77u
-xrv2 vcm refn 0 rppd w=1u l=77u
+xrv1 refp vcm 0 rppd w=2u l=55u
+xrv2 vcm refn 0 rppd w=2u l=55u
 xcv1 vcm 0 cap_cmim w=36.46u l=36.46u
 xcv2 vcm 0 cap_cmim w=36.46u l=36.46u
 xcv3 vcm 0 cap_cmim w=36.46u l=36.46u

@@ -17,8 +17,8 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=1u l=77u
-xrv2 vcm refn VSS rppd w=1u l=77u
+xrv1 refp vcm VSS rppd w=2u l=55u
+xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u
@@ -78,8 +78,8 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=1u l=77u
-xrv2 vcm refn VSS rppd w=1u l=77u
+xrv1 refp vcm VSS rppd w=2u l=55u
+xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u
@@ -135,8 +135,8 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=1u l=77u
-xrv2 vcm refn VSS rppd w=1u l=77u
+xrv1 refp vcm VSS rppd w=2u l=55u
+xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u
@@ -198,8 +198,8 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=1u l=77u
-xrv2 vcm refn VSS rppd w=1u l=77u
+xrv1 refp vcm VSS rppd w=2u l=55u
+xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u

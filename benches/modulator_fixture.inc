@@ -13,9 +13,9 @@ vrefn_i refn_s refn_m 0
 rrefp refp_m refp 10
 rrefn refn_m refn 10
 
-* input, VCM +- vin/2 through 50 ohm
-binp inp_s 0 v = v(ramp) * (1.65 + vin / 2)
-binn inn_s 0 v = v(ramp) * (1.65 - vin / 2)
+* input, VCM +- v(vsig)/2 through 50 ohm; the deck drives vsig
+binp inp_s 0 v = v(ramp) * (1.65 + v(vsig) / 2)
+binn inn_s 0 v = v(ramp) * (1.65 - v(vsig) / 2)
 rinp inp_s inp 50
 rinn inn_s inn 50
 

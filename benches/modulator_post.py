@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import decode  # noqa: E402
+import sndr  # noqa: E402
 
 PERIOD = 28.0e-9
 RAMP_END = 100e-9
@@ -39,16 +40,8 @@ def startup_cycles(instants, cm_errors):
     return int(last_bad[-1] + 1) if len(last_bad) else 0
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--vin", type=float, required=True)
-    parser.add_argument("--skip", type=int, default=32)
-    parser.add_argument("--cycles", type=int, required=True)
-    parser.add_argument("--prefix", default="")
-    args = parser.parse_args()
-
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(run_dir, "streams.txt")
+def read_run(path, cycles):
+    """Bitstreams, decoded words and integrator outputs of one run, a cycle each."""
     data = np.loadtxt(path, skiprows=1)
     with open(path) as f:
         names = f.readline().split()
@@ -58,51 +51,78 @@ def main():
     time = col[names[0]]
 
     clkd = col["v(clkd)"]
-    edges = rising_edges(time, clkd, 0.5 * clkd[time > RAMP_END].max())
-    edges = edges[edges > RAMP_END]
-    # the first edge after the ramp is cycle 0
-    if len(edges) < args.skip + args.cycles:
-        sys.exit(f"modulator_post: {len(edges)} clock edges, {args.skip + args.cycles} needed")
-    edges = edges[:args.skip + args.cycles]
-
     threshold = 0.5 * clkd[time > RAMP_END].max()
-    y1 = (sample(time, col["v(y1)"], edges) > threshold).astype(int)
-    y2 = (sample(time, col["v(y2)"], edges) > threshold).astype(int)
-    t3 = np.stack([(sample(time, col[f"v(t{m})"], edges) > threshold).astype(int)
-                   for m in range(7)], axis=1)
+    edges = rising_edges(time, clkd, threshold)
+    # the first edge after the ramp is cycle 0
+    edges = edges[edges > RAMP_END]
+    if len(edges) < cycles:
+        sys.exit(f"modulator_post: {path} has {len(edges)} clock edges, {cycles} needed")
+    edges = edges[:cycles]
 
-    thermometer = np.all(np.diff(t3[:, ::-1], axis=1) >= 0, axis=1)
-    bubbles = int(np.sum(~thermometer))
+    run = {"edges": edges}
+    run["y1"] = (sample(time, col["v(y1)"], edges) > threshold).astype(int)
+    run["y2"] = (sample(time, col["v(y2)"], edges) > threshold).astype(int)
+    run["t3"] = np.stack([(sample(time, col[f"v(t{m})"], edges) > threshold).astype(int)
+                          for m in range(7)], axis=1)
+    thermometer = np.all(np.diff(run["t3"][:, ::-1], axis=1) >= 0, axis=1)
+    run["bubbles"] = int(np.sum(~thermometer))
+    run["dout"] = decode.cancel_in_icarus(run["y1"], run["y2"], run["t3"],
+                                          workdir=os.path.splitext(path)[0] + "_decode")
 
-    dout = decode.cancel_in_icarus(y1, y2, t3, workdir=os.path.join(run_dir, "decode"))
-    mean_v, error_pct = decode.decoded_error_pct(dout, args.vin, args.skip, args.cycles)
-
-    # output common mode late in phase 2 of each cycle
+    # integrator outputs late in phase 2 of each cycle
     late = edges + 0.3 * PERIOD
+    run["late"] = late
     vcm = sample(time, col["v(xdut.vcm)"], late)
-    cm_errors = []
-    for stage in range(1, 5):
-        p = sample(time, col[f"v(xdut.x{stage}p)"], late)
-        n = sample(time, col[f"v(xdut.x{stage}n)"], late)
-        cm_errors.append(0.5 * (p + n) - vcm)
-    cm_errors = np.array(cm_errors)
-    startup = startup_cycles(late, cm_errors)
+    run["cm_errors"] = np.array([
+        0.5 * (sample(time, col[f"v(xdut.x{s}p)"], late) + sample(time, col[f"v(xdut.x{s}n)"], late)) - vcm
+        for s in range(1, 5)])
+    run["swing"] = np.array([
+        np.abs(sample(time, col[f"v(xdut.x{s}p)"], late) - sample(time, col[f"v(xdut.x{s}n)"], late))
+        for s in range(1, 5)])
+    return run
 
-    swing = [np.abs(sample(time, col[f"v(xdut.x{s}p)"], late) - sample(time, col[f"v(xdut.x{s}n)"], late))
-             [args.skip:].max() for s in range(1, 5)]
 
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--streams", default="streams.txt", help="wrdata file of the DC run")
+    parser.add_argument("--vin", type=float, required=True, help="DC input of that run")
+    parser.add_argument("--sine-streams", help="wrdata file of a run with a sine input")
+    parser.add_argument("--sine-period", type=int, help="that sine's period in cycles")
+    parser.add_argument("--skip", type=int, default=32)
+    parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--prefix", default="")
+    args = parser.parse_args()
+    if (args.sine_streams is None) != (args.sine_period is None):
+        parser.error("--sine-streams and --sine-period go together")
+
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    total = args.skip + args.cycles
+    window = slice(args.skip, total)
     prefix = args.prefix
+
+    run = read_run(os.path.join(run_dir, args.streams), total)
+    mean_v, error_pct = decode.decoded_error_pct(run["dout"], args.vin, args.skip, args.cycles)
     print(f"{prefix}error_pct = {abs(error_pct):.4f}")
     print(f"{prefix}error_signed_pct = {error_pct:.4f}")
     print(f"decoded_mean_v = {mean_v:.5f}")
-    print(f"bubbles = {bubbles}")
-    for stage, value in enumerate(swing, start=1):
-        print(f"x{stage}_peak_v = {value:.4f}")
+    print(f"bubbles = {run['bubbles']}")
+    for stage, swing in enumerate(run["swing"], start=1):
+        print(f"x{stage}_peak_v = {swing[window].max():.4f}")
+    startup = startup_cycles(run["late"], run["cm_errors"])
     if startup is None:
         print("modulator_post: an output common mode is still outside 50 mV at the end of the run")
-        print(f"startup_cycles = {len(late)}")
-    else:
-        print(f"startup_cycles = {startup}")
+        startup = total
+    print(f"startup_cycles = {startup}")
+
+    if args.sine_streams:
+        sine = read_run(os.path.join(run_dir, args.sine_streams), total)
+        sndr_db, amplitude, _ = sndr.sine_fit_sndr(sine["dout"][window] / decode.CODES_PER_VOLT,
+                                                   args.sine_period)
+        stage_one_db = sndr.sine_fit_sndr(2.0 * sine["y1"][window] - 1.0, args.sine_period)[0]
+        print(f"sndr_db = {sndr_db:.2f}")
+        print(f"sine_amplitude_v = {amplitude:.4f}")
+        print(f"stage_one_sndr_db = {stage_one_db:.2f}")
+        print(f"sine_bubbles = {sine['bubbles']}")
 
 
 if __name__ == "__main__":

@@ -4,9 +4,10 @@
 xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat clkd AVDD DVDD VSS clockgen
 xbias ibias vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 
-* VCM from its own divider, so its charge stays off the ladder
-xrv1 refp vcm VSS rppd w=1u l=77u
-xrv2 vcm refn VSS rppd w=1u l=77u
+* VCM from its own divider, so its charge stays off the ladder. 7 kohm a side
+* takes the 70 uA that the ladder leaves of 0.25 mA, for the lowest source impedance.
+xrv1 refp vcm VSS rppd w=2u l=55u
+xrv2 vcm refn VSS rppd w=2u l=55u
 xcv1 vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 xcv3 vcm VSS cap_cmim w=36.46u l=36.46u
