@@ -2,7 +2,7 @@
 CONFIG := signoff/orisca.toml
 PYTHON ?= python3
 
-.PHONY: check test signoff demo lock sim clean
+.PHONY: check test signoff demo lock sim clean results
 
 check: test signoff
 
@@ -19,8 +19,8 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 demo:
-	signoff sim $(CONFIG) modulator --corner tt | tee build/demo.log
-	@grep -h "decoded_mean_v\|error_pct" build/signoff/orisca.sim.modulator/spec/modulator/tt/run.log
+	signoff sim $(CONFIG) modulator --corner tt
+	@grep -h "decoded_mean_v\|error_pct\|startup_cycles" build/signoff/orisca.sim.modulator/spec/modulator/tt/post.log
 
 # the limits are the locked copy; only this target reads outside the project
 lock:
@@ -28,3 +28,7 @@ lock:
 
 clean:
 	rm -rf build
+
+# the README's results table, from the last signoff run
+results:
+	$(PYTHON) scripts/results_table.py

@@ -32,9 +32,10 @@ simulated; the last column names the bench or run that now covers each case.
        -4 z^-1 (1 - z^-1)^3 ED. At the locked 0.2 LSB it alone brings the
        dynamic range down to 74.7 dB, so the 78 dB stretch row fails.
      - The ladder is designed for 0.05 LSB. The locked 0.2 LSB stays.
-     - ``ladder`` bench, worst of 30 mismatch samples, printed beside the
-       0.05 LSB design target. The model part (``model_dr`` with each sample's
-       INL) waits for the model and is in the pending list.
+     - ``ladder`` bench, 30 mismatch samples, each held to the 0.05 LSB design
+       target by a goal of the configuration beside the locked 0.2 LSB row.
+       The model part (``model_dr`` with each sample's INL) waits for the model
+       and is in the pending list.
    * - R3
      - serious
      - The CPU budget ignored samples and faults and came to 33 to 60 minutes
@@ -73,7 +74,13 @@ simulated; the last column names the bench or run that now covers each case.
        second-order single-bit loop (about 49 dB instead of 72 dB).
      - A transistor run with an in-band sine, decoded by cancel.sv, whose
        SNDR must exceed what Y1 alone can reach (about 43 dB at -6 dBFS).
-     - See the pending list for its status.
+     - ``agreement`` runs a second 288-cycle transient with a 558 kHz sine at
+       -6 dBFS, decodes it through cancel.sv, and fits the sine to the sinc^5
+       filtered DOUT. A goal holds ``agreement.sndr_db`` to at least 66 dB,
+       the SNDR at -6 dBFS of a 72 dB converter. On ideal streams the method
+       gives about 85 dB for the whole cascade, 45 to 48 dB for stage one
+       alone and 60 to 63 dB with the second stream a cycle late; the unit
+       tests hold these cases.
    * - C2
      - serious
      - Timing settle_ns against the value held at the end of a normal phase 2

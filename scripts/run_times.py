@@ -1,0 +1,33 @@
+"""Elapsed time of each one-thread ngspice run of the last `signoff run`.
+
+Each run has its own folder under build/signoff/orisca/spec/BENCH/WHERE, with
+run.sp written when the run starts and run.log closed when ngspice ends. With
+no more runs than cores, this elapsed time is the run's CPU time to within a
+few percent.
+"""
+import glob
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def main():
+    base = os.path.join(ROOT, "build", "signoff", "orisca", "spec")
+    runs = sorted(glob.glob(os.path.join(base, "*", "*", "run.log")))
+    if not runs:
+        sys.exit(f"run_times: no runs under {base}")
+    benches = {}
+    for log in runs:
+        folder = os.path.dirname(log)
+        bench = os.path.basename(os.path.dirname(folder))
+        seconds = os.path.getmtime(log) - os.path.getmtime(os.path.join(folder, "run.sp"))
+        benches.setdefault(bench, []).append(seconds)
+    print("| Bench | Runs | Longest run | All runs |")
+    print("|---|---|---|---|")
+    for bench, times in sorted(benches.items()):
+        print(f"| {bench} | {len(times)} | {max(times) / 60:.1f} min | {sum(times) / 60:.1f} min |")
+
+
+if __name__ == "__main__":
+    main()
