@@ -1,6 +1,5 @@
-ORISCA modulator at +0.5 V DC, then with a -6 dBFS sine, 256 cycles after start-up each
-vsig vsig vsine 0.5
-vsine vsine 0 sin(0 0 558.0357k)
+ORISCA modulator at +0.5 V DC, 256 cycles after start-up
+vsig vsig 0 0.5
 * reltol 1e-3, trap and a 1 ns step ceiling for this long run: 2.3 times faster than
 * gear at a 0.2 ns ceiling on a 20-cycle run, with the same supply power to 0.1 percent
 .options reltol=1e-3 method=trap
@@ -23,14 +22,7 @@ let iref_ma = 1e3 * irefp
 echo "iref_ma = $&iref_ma"
 set wr_singlescale
 set wr_vecnames
-wrdata streams_dc.txt v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
-+ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
-+ v(xdut.x4p) v(xdut.x4n) v(xdut.vcm)
-* the same run with a sine of 64 cycles a period, 558 kHz
-alter vsig dc = 0
-alter @vsine[sin] = [ 0 0.5 558.0357k ]
-tran 0.1n 8.164u 0 1n
-wrdata streams_sine.txt v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
+wrdata streams.txt v(y1) v(y2) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(clkd)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.x3p) v(xdut.x3n)
 + v(xdut.x4p) v(xdut.x4n) v(xdut.vcm)
 .endc

@@ -84,27 +84,35 @@ def read_run(path, cycles):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--streams", default="streams.txt", help="wrdata file of the DC run")
-    parser.add_argument("--vin", type=float, required=True, help="DC input of that run")
-    parser.add_argument("--sine-streams", help="wrdata file of a run with a sine input")
-    parser.add_argument("--sine-period", type=int, help="that sine's period in cycles")
+    parser.add_argument("--streams", default="streams.txt", help="the deck's wrdata file")
+    parser.add_argument("--vin", type=float, help="DC input, for the decoded mean")
+    parser.add_argument("--sine-period", type=int, help="sine input's period in cycles, for SNDR")
     parser.add_argument("--skip", type=int, default=32)
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--prefix", default="")
     args = parser.parse_args()
-    if (args.sine_streams is None) != (args.sine_period is None):
-        parser.error("--sine-streams and --sine-period go together")
+    if (args.vin is None) == (args.sine_period is None):
+        parser.error("give exactly one of --vin and --sine-period")
 
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     total = args.skip + args.cycles
     window = slice(args.skip, total)
     prefix = args.prefix
-
     run = read_run(os.path.join(run_dir, args.streams), total)
-    mean_v, error_pct = decode.decoded_error_pct(run["dout"], args.vin, args.skip, args.cycles)
-    print(f"{prefix}error_pct = {abs(error_pct):.4f}")
-    print(f"{prefix}error_signed_pct = {error_pct:.4f}")
-    print(f"decoded_mean_v = {mean_v:.5f}")
+
+    if args.sine_period:
+        sndr_db, amplitude, _ = sndr.sine_fit_sndr(run["dout"][window] / decode.CODES_PER_VOLT,
+                                                   args.sine_period)
+        stage_one_db = sndr.sine_fit_sndr(2.0 * run["y1"][window] - 1.0, args.sine_period)[0]
+        print(f"{prefix}sndr_db = {sndr_db:.2f}")
+        print(f"sine_amplitude_v = {amplitude:.4f}")
+        print(f"stage_one_sndr_db = {stage_one_db:.2f}")
+    else:
+        mean_v, error_pct = decode.decoded_error_pct(run["dout"], args.vin, args.skip, args.cycles)
+        print(f"{prefix}error_pct = {abs(error_pct):.4f}")
+        print(f"{prefix}error_signed_pct = {error_pct:.4f}")
+        print(f"decoded_mean_v = {mean_v:.5f}")
+
     print(f"bubbles = {run['bubbles']}")
     for stage, swing in enumerate(run["swing"], start=1):
         print(f"x{stage}_peak_v = {swing[window].max():.4f}")
@@ -113,16 +121,6 @@ def main():
         print("modulator_post: an output common mode is still outside 50 mV at the end of the run")
         startup = total
     print(f"startup_cycles = {startup}")
-
-    if args.sine_streams:
-        sine = read_run(os.path.join(run_dir, args.sine_streams), total)
-        sndr_db, amplitude, _ = sndr.sine_fit_sndr(sine["dout"][window] / decode.CODES_PER_VOLT,
-                                                   args.sine_period)
-        stage_one_db = sndr.sine_fit_sndr(2.0 * sine["y1"][window] - 1.0, args.sine_period)[0]
-        print(f"sndr_db = {sndr_db:.2f}")
-        print(f"sine_amplitude_v = {amplitude:.4f}")
-        print(f"stage_one_sndr_db = {stage_one_db:.2f}")
-        print(f"sine_bubbles = {sine['bubbles']}")
 
 
 if __name__ == "__main__":

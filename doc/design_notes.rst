@@ -87,6 +87,20 @@ Inline comments
    A ``*`` comment after a device line is read as part of the netlist, and
    signoff reported a subcircuit mismatch. Inline comments use ``$``.
 
+Whole modulator
+---------------
+
+Start-up over 32 cycles
+   The first 160-cycle run at tt took 33 cycles to bring every OTA output
+   common mode within 50 mV of VCM. Once the supplies are up, all four output
+   common modes overshoot to about 2.8 V near 300 ns and drag VCM up to about
+   2 V through the top-plate and CMFB switches. VCM then recovered through a
+   10 kohm divider with 10 pF, loaded by the integrators' switched
+   capacitors. The divider is now 7 kohm a side, the least that the 0.25 mA
+   reference budget leaves beside the ladder, and start-up took 27 to 31
+   cycles over the four corners. The overshoot itself is still there and the
+   margin is thin.
+
 Benches and simulation
 ----------------------
 
@@ -121,4 +135,12 @@ Run time of the whole modulator
    long decks run at reltol = 1e-3, which took 2.6 times less time on the same
    20 cycles, and the single-bit DAC gate logic is shared by all integrators
    (one driver a comparator side instead of one a switch pair), 64 devices
-   fewer.
+   fewer. Trapezoidal integration with a 1 ns step ceiling gave another 2.3
+   times on the same 20 cycles, with the supply power unchanged to 0.1
+   percent. A 160-cycle run now takes 10 to 15 minutes.
+
+Goals on bench figures
+   A configuration goal can bound only the figures of the specification's
+   rows, so goals on ``int1_settle.phi2_window_ns`` and the sine bench's SNDR
+   could not be judged. They are rows of the project's own configuration
+   instead, beside the locked ones.

@@ -33,7 +33,8 @@ simulated; the last column names the bench or run that now covers each case.
        dynamic range down to 74.7 dB, so the 78 dB stretch row fails.
      - The ladder is designed for 0.05 LSB. The locked 0.2 LSB stays.
      - ``ladder`` bench, 30 mismatch samples, each held to the 0.05 LSB design
-       target by a goal of the configuration beside the locked 0.2 LSB row.
+       target by the configuration's own row ``ladder_inl_design``, beside the
+       locked 0.2 LSB row.
        The model part (``model_dr`` with each sample's INL) waits for the model
        and is in the pending list.
    * - R3
@@ -74,13 +75,13 @@ simulated; the last column names the bench or run that now covers each case.
        second-order single-bit loop (about 49 dB instead of 72 dB).
      - A transistor run with an in-band sine, decoded by cancel.sv, whose
        SNDR must exceed what Y1 alone can reach (about 43 dB at -6 dBFS).
-     - ``agreement`` runs a second 288-cycle transient with a 558 kHz sine at
-       -6 dBFS, decodes it through cancel.sv, and fits the sine to the sinc^5
-       filtered DOUT. A goal holds ``agreement.sndr_db`` to at least 66 dB,
-       the SNDR at -6 dBFS of a 72 dB converter. On ideal streams the method
-       gives about 85 dB for the whole cascade, 45 to 48 dB for stage one
-       alone and 60 to 63 dB with the second stream a cycle late; the unit
-       tests hold these cases.
+     - The ``sine`` bench runs the whole modulator for 288 cycles with a
+       558 kHz sine at -6 dBFS, decodes it through cancel.sv, and fits the
+       sine to the sinc^5 filtered DOUT. The configuration's own row
+       ``transistor_sndr`` holds it to at least 66 dB, the SNDR at -6 dBFS of
+       a 72 dB converter. On ideal streams the method gives about 85 dB for
+       the whole cascade, 45 to 48 dB for stage one alone and 60 to 63 dB with
+       the second stream a cycle late; the unit tests hold these cases.
    * - C2
      - serious
      - Timing settle_ns against the value held at the end of a normal phase 2
@@ -89,5 +90,5 @@ simulated; the last column names the bench or run that now covers each case.
        OTA.
      - The final value comes from the same step with CLK held in phase 2 for
        70 ns, settle_ns is timed against it, and the normal phase-2 window is
-       printed and held to at least 12 ns.
+       printed and held to at least 12 ns by the own row ``phase2_window``.
      - ``int1_settle`` (``settle_ns``, ``phi2_window_ns``).
