@@ -13,7 +13,7 @@ xrv1 refp vcm 0 rppd w=2u l=55u
 xrv2 vcm refn 0 rppd w=2u l=55u
 xcv vcm 0 cap_cmim w=36.46u l=36.46u
 iibias avdd ibias 20u
-xbias ibias vbn vbnc vbp vbpc vcmfb avdd 0 bias
+xbias ibias vcm vbn vbnc vbp vbpc vcmfb avdd 0 bias
 vinp inp_s 0 1.65
 vinn inn_s 0 1.65
 rinp inp_s inp 50

@@ -19,7 +19,7 @@ xcv3 vcm 0 cap_cmim w=36.46u l=36.46u
 xcv4 vcm 0 cap_cmim w=36.46u l=36.46u
 xcv5 vcm 0 cap_cmim w=36.46u l=36.46u
 bibias avdd ibias i = v(ramp) * 20u
-xbias ibias vbn vbnc vbp vbpc vcmfb avdd 0 bias
+xbias ibias vcm vbn vbnc vbp vbpc vcmfb avdd 0 bias
 
 * input: +1 V, a 0 V cycle at 20 that takes x1 to -0.25 V, then +1 V again
 bx xd 0 v = v(ramp) * pwl(time, 0, 1, 553n, 1, 554n, 0, 581n, 0, 582n, 1, 1, 1)

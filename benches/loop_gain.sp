@@ -22,7 +22,7 @@ xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u
-xbias ibias vbn vbnc vbp vbpc vcmfb AVDD VSS bias
+xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65
 rin ina inx 50
 xo1 g1p g1n o1p o1n g1c vbn vbnc vbp vbpc AVDD VSS ota12
@@ -83,7 +83,7 @@ xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u
-xbias ibias vbn vbnc vbp vbpc vcmfb AVDD VSS bias
+xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65
 rin ina inx 50
 xo2 g2p g2n o2p o2n g2c vbn vbnc vbp vbpc AVDD VSS ota12
@@ -140,7 +140,7 @@ xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u
-xbias ibias vbn vbnc vbp vbpc vcmfb AVDD VSS bias
+xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65
 rin ina inx 50
 xo3 g3p g3n o3p o3n g3c vbn vbnc vbp vbpc AVDD VSS ota34
@@ -203,7 +203,7 @@ xrv2 vcm refn VSS rppd w=2u l=55u
 xcv vcm VSS cap_cmim w=36.46u l=36.46u
 xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
 iibias AVDD ibias 20u
-xbias ibias vbn vbnc vbp vbpc vcmfb AVDD VSS bias
+xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65
 rin ina inx 50
 xo4 g4p g4n o4p o4n g4c vbn vbnc vbp vbpc AVDD VSS ota34

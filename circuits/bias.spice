@@ -1,44 +1,51 @@
 * Wide-swing cascode bias for the OTAs and their CMFB
-.subckt bias ibias vbn vbnc vbp vbpc vcmfb AVDD VSS
+.subckt bias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS
 
 * NMOS reference, 20 uA at 4 uA/um
 xm1 nref ibias VSS VSS sg13_hv_nmos w=5u l=1.0u
 xm2 ibias vbnc nref VSS sg13_hv_nmos w=5u l=0.8u
 
-* vbnc at 10 uA, long diode puts the sinks near 0.35 V
-xm3 vbnc vbp AVDD AVDD sg13_hv_pmos w=8u l=0.6u
-xm4 vbnc vbnc VSS VSS sg13_hv_nmos w=0.5u l=1.6u
+* vbnc at 40 uA, long diode puts the sinks near 0.35 V
+xm3 vbnc vbp AVDD AVDD sg13_hv_pmos w=32u l=0.6u
+xm4 vbnc vbnc VSS VSS sg13_hv_nmos w=2u l=1.6u
 
 * Pulls vbnc up while ibias sits high at power-up, and is off once vbnc is above ibias.
 xm5 AVDD ibias vbnc VSS sg13_hv_nmos w=1u l=2u
 
-* vbp, PMOS unit at 1.25 uA/um
-xm6 np1 ibias VSS VSS sg13_hv_nmos w=5u l=1.0u
-xm7 vbp vbnc np1 VSS sg13_hv_nmos w=5u l=0.8u
-xm8 pref vbp AVDD AVDD sg13_hv_pmos w=16u l=0.6u
-xm9 vbp vbpc pref AVDD sg13_hv_pmos w=16u l=0.6u
+* vbp at 80 uA, PMOS unit at 1.25 uA/um. The leg must pull about 10 pF of OTA
+* source gates down from AVDD, and at 20 uA that held the OTAs off for 300 ns.
+xm6 np1 ibias VSS VSS sg13_hv_nmos w=20u l=1.0u
+xm7 vbp vbnc np1 VSS sg13_hv_nmos w=20u l=0.8u
+xm8 pref vbp AVDD AVDD sg13_hv_pmos w=64u l=0.6u
+xm9 vbp vbpc pref AVDD sg13_hv_pmos w=64u l=0.6u
 
-* vbpc at 10 uA, narrow diode
-xm10 np2 ibias VSS VSS sg13_hv_nmos w=2.5u l=1.0u
-xm11 vbpc vbnc np2 VSS sg13_hv_nmos w=2.5u l=0.8u
-xm12 vbpc vbpc AVDD AVDD sg13_hv_pmos w=0.6u l=0.6u
+* vbpc at 40 uA, narrow diode
+xm10 np2 ibias VSS VSS sg13_hv_nmos w=10u l=1.0u
+xm11 vbpc vbnc np2 VSS sg13_hv_nmos w=10u l=0.8u
+xm12 vbpc vbpc AVDD AVDD sg13_hv_pmos w=2.4u l=0.6u
 
-* vbn from its own 60 uA diode leg, which charges the OTA tail and sink gates at power-up
-xm13 pn vbp AVDD AVDD sg13_hv_pmos w=48u l=0.6u
-xm14 vbn vbpc pn AVDD sg13_hv_pmos w=48u l=0.6u
-xm15 vbn vbnc nn VSS sg13_hv_nmos w=15u l=0.8u
-xm16 nn vbn VSS VSS sg13_hv_nmos w=15u l=1.0u
+* vbn from its own 120 uA diode leg, which charges the OTA tail and sink gates at power-up
+xm13 pn vbp AVDD AVDD sg13_hv_pmos w=96u l=0.6u ng=2
+xm14 vbn vbpc pn AVDD sg13_hv_pmos w=96u l=0.6u ng=2
+xm15 vbn vbnc nn VSS sg13_hv_nmos w=30u l=0.8u ng=2
+xm16 nn vbn VSS VSS sg13_hv_nmos w=30u l=1.0u ng=2
 
-* OTA replica at 1/10 of ota12. vcmfb is the cmfb-sink gate voltage that
-* balances it, so the CMFB needs no offset for the PMOS to NMOS current ratio.
-xm17 rf vbp AVDD AVDD sg13_hv_pmos w=64u l=0.6u
-xm18 rt vbn VSS VSS sg13_hv_nmos w=15u l=1.0u
-xm19 rf vbnc rt VSS sg13_hv_nmos w=15u l=0.8u
-xm20 vcmfb vbpc rf AVDD sg13_hv_pmos w=16u l=0.6u
-xm21 vcmfb vbnc rs VSS sg13_hv_nmos w=5u l=0.8u
-xm22 rs vbn VSS VSS sg13_hv_nmos w=3u l=1.0u
-xm23 rs vcmfb VSS VSS sg13_hv_nmos w=2u l=1.0u
+* Half of one ota12 side. vcmfb is the cmfb-sink gate voltage that balances
+* it, so the CMFB needs no offset for the PMOS to NMOS current ratio. The input
+* device sits at vcm to put the tail drain where the OTA's is, because a 0.3 V
+* difference there moved the output CM by 30 mV. The output resistance is 1/gm
+* of xm23, and the half scale keeps it near 2.5 kohm against the CMFB refresh charge.
+xm17 rf vbp AVDD AVDD sg13_hv_pmos w=320u l=0.6u ng=20
+xm18 rt vbn VSS VSS sg13_hv_nmos w=75u l=1.0u ng=8
+xm19 rf vcm rt VSS sg13_hv_nmos w=32u l=0.6u ng=4
+xm20 vcmfb vbpc rf AVDD sg13_hv_pmos w=80u l=0.6u ng=5
+xm21 vcmfb vbnc rs VSS sg13_hv_nmos w=25u l=0.8u ng=5
+xm22 rs vbn VSS VSS sg13_hv_nmos w=15u l=1.0u ng=3
+xm23 rs vcmfb VSS VSS sg13_hv_nmos w=10u l=1.0u ng=2
 
-* 1 pF holds vcmfb against the refresh kickback of four CMFB blocks
-xc1 vcmfb VSS cap_cmim w=25.8u l=25.8u
+* 10 pF holds vcmfb against the refresh kickback of the four CMFB blocks
+xc1 vcmfb VSS cap_cmim w=40.8u l=40.8u
+xc2 vcmfb VSS cap_cmim w=40.8u l=40.8u
+xc3 vcmfb VSS cap_cmim w=40.8u l=40.8u
+xc4 vcmfb VSS cap_cmim w=40.8u l=40.8u
 .ends bias

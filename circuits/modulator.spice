@@ -2,7 +2,7 @@
 .subckt modulator inp inn refp refn ibias clk AVDD DVDD VSS y1 y2 t6 t5 t4 t3 t2 t1 t0 clkd
 
 xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat clkd AVDD DVDD VSS clockgen
-xbias ibias vbn vbnc vbp vbpc vcmfb AVDD VSS bias
+xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 
 * VCM from its own divider, so its charge stays off the ladder. 7 kohm a side
 * takes the 70 uA that the ladder leaves of 0.25 mA, for the lowest source impedance.

@@ -92,14 +92,28 @@ Whole modulator
 
 Start-up over 32 cycles
    The first 160-cycle run at tt took 33 cycles to bring every OTA output
-   common mode within 50 mV of VCM. Once the supplies are up, all four output
-   common modes overshoot to about 2.8 V near 300 ns and drag VCM up to about
-   2 V through the top-plate and CMFB switches. VCM then recovered through a
-   10 kohm divider with 10 pF, loaded by the integrators' switched
-   capacitors. The divider is now 7 kohm a side, the least that the 0.25 mA
-   reference budget leaves beside the ladder, and start-up took 27 to 31
-   cycles over the four corners. The overshoot itself is still there and the
-   margin is thin.
+   common mode within 50 mV of VCM. Once the supplies were up, all four
+   output common modes overshot to about 2.8 V near 300 ns and dragged VCM up
+   to about 2 V through the top-plate and CMFB switches, and then crept back
+   over 20 cycles. A 7 kohm divider a side in place of 10 kohm (the least
+   that the 0.25 mA reference budget leaves beside the ladder) only brought
+   it to 27 to 31 cycles. The causes were in the bias block:
+
+   - The ``vbp``, ``vbpc`` and ``vbnc`` legs ran at 10 to 20 uA against about
+     10 pF of OTA gates, so the bias settled only near 390 ns, and meanwhile
+     the CMFB reference and the OTAs' CMFB gates disagreed by up to 0.4 V.
+     The legs now run at four times the current (``vbn`` at twice).
+   - Each phase-1 refresh of the eight CMFB capacitors moved ``vcmfb`` (1 pF
+     behind about 12 kohm) by about 100 mV, so the CMFB lost most of its
+     correction each cycle. A half-scale replica (about 2.5 kohm) and 10 pF
+     of hold capacitance fix it.
+   - The replica's input device was gated from ``vbnc`` instead of VCM, so
+     its tail sat 0.3 V below the OTA's and the output common mode settled
+     30 mV low. Its gate is now on VCM, a new port of the bias block.
+
+   Start-up on 40-cycle runs went to 11 cycles at tt, 5 at ss_hot and 9 at
+   ff_cold, for 0.5 mA more. A short overshoot in the first cycles remains,
+   while the bias comes up just after the ramp.
 
 Benches and simulation
 ----------------------
