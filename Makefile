@@ -10,6 +10,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff:
+	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run $(CONFIG)
 
 # one bench at one corner while designing: make sim BENCH=int1_settle CORNER=ss_hot
