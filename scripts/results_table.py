@@ -15,8 +15,12 @@ END = "<!-- end of results -->"
 
 
 def load_rows():
-    with open(os.path.join(ROOT, "signoff", "orisca.limits.toml"), "rb") as f:
-        return {row["name"]: row for row in tomllib.load(f)["spec"]}
+    """The locked rows, then the configuration's own."""
+    rows = {}
+    for name in ("orisca.limits.toml", "orisca.toml"):
+        with open(os.path.join(ROOT, "signoff", name), "rb") as f:
+            rows.update({row["name"]: row for row in tomllib.load(f).get("spec", [])})
+    return rows
 
 
 def worst(row, values):
@@ -45,18 +49,22 @@ def table(values_path, run_label):
             value, where = worst(row, measured[name])
             figure = f"{value:.4g}"
             lines.append(f"| {name} | {limit} | {figure} | {where} | {source[name]} | {run_label} |")
+        elif row.get("stretch"):
+            lines.append(f"| {name} | {limit} | not measured | | | stretch row, waits for the model |")
         else:
             lines.append(f"| {name} | {limit} | not measured | | | see signoff/pending |")
     return "\n".join(lines)
 
 
 def main():
-    values_path = os.path.join(ROOT, "build", "signoff", "orisca", "spec", "values.csv")
+    build = os.environ.get("SIGNOFF_BUILD", os.path.join(ROOT, "build", "signoff", "orisca"))
+    values_path = os.path.join(build, "spec", "values.csv")
     if not os.path.exists(values_path):
         sys.exit(f"results_table: {values_path} is missing; run make signoff first")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
-    label = sys.argv[1] if len(sys.argv) > 1 else f"signoff run at {commit}"
+    label = f"signoff run at {commit}"
+    source_note = sys.argv[1] if len(sys.argv) > 1 else label
     readme_path = os.path.join(ROOT, "README.md")
     readme = open(readme_path).read()
     if BEGIN not in readme or END not in readme:
@@ -64,7 +72,7 @@ def main():
     head, rest = readme.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     body = (f"{BEGIN}\nThe worst value of each row over its corners and samples, "
-            f"from {label}.\n\n{table(values_path, label)}\n{END}")
+            f"from {source_note}.\n\n{table(values_path, label)}\n{END}")
     open(readme_path, "w").write(head + body + tail)
 
 

@@ -13,7 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def main():
-    base = os.path.join(ROOT, "build", "signoff", "orisca", "spec")
+    build = os.environ.get("SIGNOFF_BUILD", os.path.join(ROOT, "build", "signoff", "orisca"))
+    base = os.path.join(build, "spec")
     runs = sorted(glob.glob(os.path.join(base, "*", "*", "run.log")))
     if not runs:
         sys.exit(f"run_times: no runs under {base}")
