@@ -1,13 +1,5 @@
 ORISCA modulator from power-up at -0.5 V DC
 vsig vsig 0 -0.5
-* reltol 1e-3, trap and a 1 ns step ceiling for this long run: 2.3 times faster than
-* gear at a 0.2 ns ceiling on a 20-cycle run, with the same supply power to 0.1 percent
-.options reltol=1e-3 method=trap
-.include $ROOT/circuits/integrator2.spice
-.include $ROOT/circuits/integrator3.spice
-.include $ROOT/circuits/integrator4.spice
-.include $ROOT/circuits/flash3.spice
-.include $ROOT/circuits/modulator.spice
 .include $ROOT/benches/modulator_fixture.inc
 
 .control

@@ -145,8 +145,8 @@ B-source PWL runs past its last point
 Run time of the whole modulator
    The first whole-modulator run took 22 s of CPU a clock cycle at
    reltol = 1e-4, about an hour for the modulator bench. About half of the 790
-   PSP instances were in the nine comparators and the clock generator. The two
-   long decks run at reltol = 1e-3, which took 2.6 times less time on the same
+   PSP instances were in the nine comparators and the clock generator. The
+   whole-modulator decks run at reltol = 1e-3, which took 2.6 times less time on the same
    20 cycles, and the single-bit DAC gate logic is shared by all integrators
    (one driver a comparator side instead of one a switch pair), 64 devices
    fewer. Trapezoidal integration with a 1 ns step ceiling gave another 2.3
