@@ -2,7 +2,7 @@
 CONFIG := signoff/orisca.toml
 PYTHON ?= python3
 
-.PHONY: check test signoff demo lock sim clean results
+.PHONY: check test signoff demo lock sim clean results layout
 
 check: test signoff
 
@@ -22,6 +22,12 @@ sim:
 demo:
 	signoff sim $(CONFIG) modulator --corner tt
 	@grep -h "decoded_mean_v\|error_pct\|startup_cycles" build/signoff/orisca.sim.modulator/spec/modulator/tt/post.log
+
+# first integrator's GDS, drawn by the Magic script into build/layout
+layout:
+	mkdir -p build/layout && rm -f build/layout/integrator1.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/integrator1.tcl </dev/null
+	test -s build/layout/integrator1.gds
 
 # the limits are the locked copy; only this target reads outside the project
 lock:

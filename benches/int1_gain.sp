@@ -9,9 +9,7 @@ vrefp refp_s 0 2.15
 vrefn refn_s 0 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm 0 rppd w=2u l=55u
-xrv2 vcm refn 0 rppd w=2u l=55u
-xcv vcm 0 cap_cmim w=36.46u l=36.46u
+xvcm refp refn vcm 0 vcm_divider
 iibias avdd ibias 20u
 xbias ibias vcm vbn vbnc vbp vbpc vcmfb avdd 0 bias
 vinp inp_s 0 1.65

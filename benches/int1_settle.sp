@@ -11,13 +11,7 @@ rrefn refn_s refn 10
 * on-chip reference routing, estimate
 cwrp refp 0 300f
 cwrn refn 0 300f
-xrv1 refp vcm 0 rppd w=2u l=55u
-xrv2 vcm refn 0 rppd w=2u l=55u
-xcv1 vcm 0 cap_cmim w=36.46u l=36.46u
-xcv2 vcm 0 cap_cmim w=36.46u l=36.46u
-xcv3 vcm 0 cap_cmim w=36.46u l=36.46u
-xcv4 vcm 0 cap_cmim w=36.46u l=36.46u
-xcv5 vcm 0 cap_cmim w=36.46u l=36.46u
+xvcm refp refn vcm 0 vcm_divider
 bibias avdd ibias i = v(ramp) * 20u
 xbias ibias vcm vbn vbnc vbp vbpc vcmfb avdd 0 bias
 

@@ -2,11 +2,11 @@
 
 * supplies and references
 vavdd avdd 0 {vdd}
-vcm vcm 0 1.65
 vrefp refp_source 0 2.15
 vrefn refn_source 0 1.15
 rrefp refp_source refp 10
 rrefn refn_source refn 10
+xvcm refp refn vcm 0 vcm_divider
 
 xladder refp refn
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
@@ -197,7 +197,7 @@ let level[4] = v(dacp4) - v(dacn4)
 let level[5] = v(dacp5) - v(dacn5)
 let level[6] = v(dacp6) - v(dacn6)
 let level[7] = v(dacp7) - v(dacn7)
-let ladder_current = (v(refp_source) - v(refp)) / 10 * 1e6
+let reference_current = (v(refp_source) - v(refp)) / 10 * 1e6
 
 * INL against the endpoint line
 let lsb = (level[7] - level[0]) / 7
@@ -211,7 +211,7 @@ print level deviation
 if abs(lsb - 0.2857) < 0.01
   echo "inl_lsb = $&inl"
   echo "level_span_v = $&level_span"
-  echo "ladder_current_ua = $&ladder_current"
+  echo "reference_current_ua = $&reference_current"
 else
   echo "error: LSB of $&lsb V"
 end

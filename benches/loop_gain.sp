@@ -17,10 +17,7 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=2u l=55u
-xrv2 vcm refn VSS rppd w=2u l=55u
-xcv vcm VSS cap_cmim w=36.46u l=36.46u
-xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
+xvcm refp refn vcm VSS vcm_divider
 iibias AVDD ibias 20u
 xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65
@@ -78,10 +75,7 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=2u l=55u
-xrv2 vcm refn VSS rppd w=2u l=55u
-xcv vcm VSS cap_cmim w=36.46u l=36.46u
-xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
+xvcm refp refn vcm VSS vcm_divider
 iibias AVDD ibias 20u
 xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65
@@ -135,10 +129,7 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=2u l=55u
-xrv2 vcm refn VSS rppd w=2u l=55u
-xcv vcm VSS cap_cmim w=36.46u l=36.46u
-xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
+xvcm refp refn vcm VSS vcm_divider
 iibias AVDD ibias 20u
 xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65
@@ -198,10 +189,7 @@ vrefp refp_s VSS 2.15
 vrefn refn_s VSS 1.15
 rrefp refp_s refp 10
 rrefn refn_s refn 10
-xrv1 refp vcm VSS rppd w=2u l=55u
-xrv2 vcm refn VSS rppd w=2u l=55u
-xcv vcm VSS cap_cmim w=36.46u l=36.46u
-xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
+xvcm refp refn vcm VSS vcm_divider
 iibias AVDD ibias 20u
 xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 vin ina VSS 1.65

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import decode  # noqa: E402
-import sndr  # noqa: E402
+import sine_fit  # noqa: E402
 
 PERIOD = 28.0e-9
 RAMP_END = 100e-9
@@ -76,6 +76,12 @@ def read_run(path, cycles):
     run["cm_errors"] = np.array([
         0.5 * (sample(time, col[f"v(xdut.x{s}p)"], late) + sample(time, col[f"v(xdut.x{s}n)"], late)) - vcm
         for s in range(1, 5)])
+    after = time > RAMP_END
+    common_modes = np.array([0.5 * (col[f"v(xdut.x{s}p)"] + col[f"v(xdut.x{s}n)"])[after]
+                             for s in range(1, 5)])
+    run["cm_peak"] = float(common_modes.max())
+    run["cm_low"] = float(common_modes.min())
+    run["vcm_peak"] = float(col["v(xdut.vcm)"][after].max())
     run["swing"] = np.array([
         np.abs(sample(time, col[f"v(xdut.x{s}p)"], late) - sample(time, col[f"v(xdut.x{s}n)"], late))
         for s in range(1, 5)])
@@ -86,7 +92,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--streams", default="streams.txt", help="the deck's wrdata file")
     parser.add_argument("--vin", type=float, help="DC input, for the decoded mean")
-    parser.add_argument("--sine-period", type=int, help="sine input's period in cycles, for SNDR")
+    parser.add_argument("--sine-period", type=int, help="sine input's period in cycles, for the sine fit")
     parser.add_argument("--skip", type=int, default=32)
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--prefix", default="")
@@ -101,12 +107,12 @@ def main():
     run = read_run(os.path.join(run_dir, args.streams), total)
 
     if args.sine_period:
-        sndr_db, amplitude, _ = sndr.sine_fit_sndr(run["dout"][window] / decode.CODES_PER_VOLT,
-                                                   args.sine_period)
-        stage_one_db = sndr.sine_fit_sndr(2.0 * run["y1"][window] - 1.0, args.sine_period)[0]
-        print(f"{prefix}sndr_db = {sndr_db:.2f}")
+        residual_db, amplitude, _ = sine_fit.signal_to_residual(
+            run["dout"][window] / decode.CODES_PER_VOLT, args.sine_period)
+        stage_one_db = sine_fit.signal_to_residual(2.0 * run["y1"][window] - 1.0, args.sine_period)[0]
+        print(f"{prefix}residual_db = {residual_db:.2f}")
         print(f"sine_amplitude_v = {amplitude:.4f}")
-        print(f"stage_one_sndr_db = {stage_one_db:.2f}")
+        print(f"stage_one_residual_db = {stage_one_db:.2f}")
     else:
         mean_v, error_pct = decode.decoded_error_pct(run["dout"], args.vin, args.skip, args.cycles)
         print(f"{prefix}error_pct = {abs(error_pct):.4f}")
@@ -116,6 +122,9 @@ def main():
     print(f"bubbles = {run['bubbles']}")
     for stage, swing in enumerate(run["swing"], start=1):
         print(f"x{stage}_peak_v = {swing[window].max():.4f}")
+    print(f"output_cm_peak_v = {run['cm_peak']:.3f}")
+    print(f"output_cm_low_v = {run['cm_low']:.3f}")
+    print(f"vcm_peak_v = {run['vcm_peak']:.3f}")
     startup = startup_cycles(run["late"], run["cm_errors"])
     if startup is None:
         print("modulator_post: an output common mode is still outside 50 mV at the end of the run")

@@ -30,18 +30,23 @@ xm14 vbn vbpc pn AVDD sg13_hv_pmos w=96u l=0.6u ng=2
 xm15 vbn vbnc nn VSS sg13_hv_nmos w=30u l=0.8u ng=2
 xm16 nn vbn VSS VSS sg13_hv_nmos w=30u l=1.0u ng=2
 
+* Pulls vbn up while ibias sits high at power-up, so that the NMOS sinks come on
+* with the PMOS sources and the outputs do not rise towards AVDD. Off once vbn
+* reaches ibias, since both sit on 4 uA/um diodes of the same length.
+xm24 AVDD ibias vbn VSS sg13_hv_nmos w=1u l=2u
+
 * Half of one ota12 side. vcmfb is the cmfb-sink gate voltage that balances
 * it, so the CMFB needs no offset for the PMOS to NMOS current ratio. The input
 * device sits at vcm to put the tail drain where the OTA's is, because a 0.3 V
 * difference there moved the output CM by 30 mV. The output resistance is 1/gm
-* of xm23, and the half scale keeps it near 2.5 kohm against the CMFB refresh charge.
-xm17 rf vbp AVDD AVDD sg13_hv_pmos w=320u l=0.6u ng=20
+* of xm23, which holds vcmfb against the CMFB refresh charge.
+xm17 rf vbp AVDD AVDD sg13_hv_pmos w=400u l=0.6u ng=25
 xm18 rt vbn VSS VSS sg13_hv_nmos w=75u l=1.0u ng=8
 xm19 rf vcm rt VSS sg13_hv_nmos w=32u l=0.6u ng=4
-xm20 vcmfb vbpc rf AVDD sg13_hv_pmos w=80u l=0.6u ng=5
-xm21 vcmfb vbnc rs VSS sg13_hv_nmos w=25u l=0.8u ng=5
-xm22 rs vbn VSS VSS sg13_hv_nmos w=15u l=1.0u ng=3
-xm23 rs vcmfb VSS VSS sg13_hv_nmos w=10u l=1.0u ng=2
+xm20 vcmfb vbpc rf AVDD sg13_hv_pmos w=160u l=0.6u ng=10
+xm21 vcmfb vbnc rs VSS sg13_hv_nmos w=50u l=0.8u ng=10
+xm22 rs vbn VSS VSS sg13_hv_nmos w=30u l=1.0u ng=6
+xm23 rs vcmfb VSS VSS sg13_hv_nmos w=20u l=1.0u ng=4
 
 * 10 pF holds vcmfb against the refresh kickback of the four CMFB blocks
 xc1 vcmfb VSS cap_cmim w=40.8u l=40.8u

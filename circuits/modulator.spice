@@ -4,15 +4,8 @@
 xclk clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db lat clkd AVDD DVDD VSS clockgen
 xbias ibias vcm vbn vbnc vbp vbpc vcmfb AVDD VSS bias
 
-* VCM from its own divider, so its charge stays off the ladder. 7 kohm a side
-* takes the 70 uA that the ladder leaves of 0.25 mA, for the lowest source impedance.
-xrv1 refp vcm VSS rppd w=2u l=55u
-xrv2 vcm refn VSS rppd w=2u l=55u
-xcv1 vcm VSS cap_cmim w=36.46u l=36.46u
-xcv2 vcm VSS cap_cmim w=36.46u l=36.46u
-xcv3 vcm VSS cap_cmim w=36.46u l=36.46u
-xcv4 vcm VSS cap_cmim w=36.46u l=36.46u
-xcv5 vcm VSS cap_cmim w=36.46u l=36.46u
+* VCM from its own divider, so its charge stays off the ladder
+xvcm refp refn vcm VSS vcm_divider
 
 * DAC gate drive of the single-bit stages
 xdr1p q1 ph2d ph2db y1pu y1pd AVDD VSS dacdrv

@@ -30,6 +30,31 @@ Slow common-mode start-up
    larger replica and 1 pF on ``vcmfb`` brought start-up from 13.5 to 11.4
    cycles on the OTA bench.
 
+First integrator slewing for 5 ns
+   At ss_hot the first integrator took 10.27 ns to settle a full-scale step,
+   which left 1.7 ns for the layout. When the DAC switched, the virtual
+   grounds jumped by 0.83 V differential and the output kicked 0.8 V the
+   wrong way through Ci1. The input pair then steered fully and the outputs
+   slewed for about 5 ns before linear settling began. A falling output of
+   the folded cascode slews at its sink current, which was only 0.2 mA.
+   Raising the tail and the PMOS sources instead (2.0 mA and 1.2 mA) gave
+   8.55 ns but a phase margin of 61.9 degrees at ff_cold. The output branches
+   now run 0.4 mA with 1.0 mA sources, which gave 8.64 ns at ss_hot, 77.2
+   degrees at ff_cold and 65.2 dB of gain at ss_hot on the schematic, for
+   0.4 mA more in each ota12. The bias block's half-scale replica follows.
+
+Output common mode overshoot after the ramp
+   All four output common modes rose to about 3.1 V near 140 ns at tt and
+   pulled VCM up to 2.1 V through the top-plate and CMFB switches. ``vbn`` is
+   made by a leg that only starts once ``vbp`` is down, and it charges the
+   tail and sink gates of every OTA, so for about 50 ns the PMOS sources ran
+   with the NMOS sinks off. A 1u/2u device from AVDD to ``vbn``, gated by
+   ``ibias``, now charges ``vbn`` while ``ibias`` is high during the ramp. It
+   is off in operation because ``ibias`` and ``vbn`` sit on diodes of the same
+   current density and length. On 320 ns runs at tt the peak output common
+   mode fell from 3.15 V to 2.23 V and VCM's peak from 2.07 V to 1.71 V. A
+   4u/1u device overcorrected and pulled every output to 0 V during the ramp.
+
 ota34 too slow
    At half the width of ota12, integrator 3 needed 10.5 ns to reach 0.5
    percent. ota34 is now ota12 at 0.9 of its width.
@@ -76,6 +101,17 @@ CLKD too late
    A chain of four L = 3 um inverters delayed CLKD by 8 to 12 ns. Three
    L = 1.6 um inverters replace it, fed from the phase-2 pre-driver behind a
    copy of the lat driver, so that both phases carry equal loads.
+
+Reference current over budget
+   The ladder (28 units of 199 ohm) and the VCM divider drew 0.25 mA DC at tt
+   and about 0.31 mA at ff_cold, where the rsil and rppd sheets are low, and
+   with the switched-capacitor charge the modulator drew 0.29 mA and 0.34 mA
+   from REFP. Through the bench's 10 ohm sources that is a 0.5 percent gain
+   error, nearly all of the conversion error. The ladder units are now
+   110 um long (390 ohm), which also halves their mismatch area penalty. The
+   ladder and divider draw 162 uA at tt and 195 uA at ff_cold. The divider
+   was kept at 7 kohm a side, since a 14 kohm divider let VCM wander by
+   50 mV during start-up.
 
 Ladder end taps
    A subcircuit cannot short two of its own ports, and the kit's Rparasitic is

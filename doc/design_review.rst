@@ -6,6 +6,12 @@ and who worked concrete cases through it by hand. A second review of the plan
 against the specification added cases C1 and C2. Nothing in either review was
 simulated; the last column names the bench or run that now covers each case.
 
+The first circuit was then reviewed as built (F1 to F4), from its netlists,
+benches and the first integrator's step at ss_hot, and the plan for the
+layout was reviewed before drawing (D4 and D5). The review of the layout plan
+also found D1 to D3, which concern the real-number model and are entered here
+when the model is built.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 38 30 26
@@ -65,8 +71,11 @@ simulated; the last column names the bench or run that now covers each case.
        decoded mean by 0.25 %FS, half of the conversion limit.
      - Ladder and VCM divider draw at most 0.25 mA (0.12 %FS). The model is to
        carry the same drop.
-     - ``modulator`` and ``agreement`` print the reference current
-       ``iref_ma``. The model part is pending with the model.
+     - The own row ``reference_current`` holds the ladder bench's DC
+       current of the ladder and VCM divider to 250 uA at every corner (see
+       F2). ``modulator`` and ``agreement`` print the whole reference current
+       ``iref_ma``, switched-capacitor charge included. The model part is
+       pending with the model.
    * - C1
      - serious
      - A DC decoded mean cannot see stages 2 and 3. If Y2 or its cancellation
@@ -78,10 +87,11 @@ simulated; the last column names the bench or run that now covers each case.
      - The ``sine`` bench runs the whole modulator for 288 cycles with a
        558 kHz sine at -6 dBFS, decodes it through cancel.sv, and fits the
        sine to the sinc^5 filtered DOUT. The configuration's own row
-       ``transistor_sndr`` holds it to at least 66 dB, the SNDR at -6 dBFS of
-       a 72 dB converter. On ideal streams the method gives about 85 dB for
-       the whole cascade, 45 to 48 dB for stage one alone and 60 to 63 dB with
-       the second stream a cycle late; the unit tests hold these cases.
+       ``transistor_sine_residual`` holds the sine power over the fit's
+       residual to at least 66 dB. This is not the in-band SNDR (see F1). On
+       ideal streams the method gives about 85 dB for the whole cascade, 45 to
+       48 dB for stage one alone and 60 to 63 dB with the second stream a cycle
+       late. The unit tests hold these cases.
    * - C2
      - serious
      - Timing settle_ns against the value held at the end of a normal phase 2
@@ -92,3 +102,59 @@ simulated; the last column names the bench or run that now covers each case.
        70 ns, settle_ns is timed against it, and the normal phase-2 window is
        printed and held to at least 12 ns by the own row ``phase2_window``.
      - ``int1_settle`` (``settle_ns``, ``phi2_window_ns``).
+   * - F1
+     - minor
+     - The sine bench's 86.2 dB was named an SNDR, but it is the sine power
+       over the residual of a sinc^5-filtered fit. The filter takes up to
+       20 dB off the shaped noise near the band edge, and a 256-word record is
+       too short for an FFT to resolve the band.
+     - The figure is ``residual_db`` and the row ``transistor_sine_residual``.
+       It is kept as the detector of broken stages that it is. The in-band
+       SNDR comes from the model's FFT.
+     - ``sine`` bench, and the unit tests of the sine fit on ideal streams.
+   * - F2
+     - minor
+     - The ladder and VCM divider drew 0.29 mA from the reference at tt and
+       0.34 mA at ff_cold against 0.25 mA. Through the 10 ohm sources that is
+       a 0.5 percent gain error, nearly all of the 0.13 to 0.19 %FS
+       conversion error.
+     - Ladder units 110 um long instead of 56 um. The ladder and the divider
+       now draw 162 uA DC at tt and 195 uA at ff_cold.
+     - Own row ``reference_current`` on the ladder bench at every corner, and
+       ``iref_ma`` of the modulator bench.
+   * - F3
+     - minor
+     - After the supply ramp every output common mode overshot to about
+       3.1 V near 140 ns at tt and pulled VCM to 2.1 V.
+     - ``vbn`` lagged ``vbp`` at power-up, so the PMOS sources were on before
+       the NMOS sinks. A small device now pulls ``vbn`` up from ``ibias``
+       during the ramp and is off in operation. The peak fell to about 2.2 V
+       and VCM's to 1.71 V.
+     - ``modulator`` prints ``output_cm_peak_v``, ``output_cm_low_v`` and
+       ``vcm_peak_v``, and its ``startup`` row.
+   * - F4
+     - note
+     - ``int1_settle`` gave 10.27 ns at ss_hot on the schematic, 1.7 ns short
+       of the limit before any layout. Phase 2 began with a 0.8 V wrong-way
+       kick and about 5 ns of slewing.
+     - The slewing was set by the 0.2 mA output branches of ota12. They now
+       run 0.4 mA, with 1.0 mA PMOS sources.
+     - ``int1_settle`` on the C-only extraction of the drawn first integrator
+       at every corner, with at least 1 ns of margin.
+   * - D4
+     - minor
+     - The first integrator's own configuration would list integrator1,
+       tgate, ota12 and cmfb, but its gain bench also instantiates the bias
+       block, so ngspice stops on an unknown subcircuit.
+     - The bias block, and the VCM divider that the bench now shares, are
+       listed there too, with no layout.
+     - ``ota1_dc_gain`` in the first integrator's configuration.
+   * - D5
+     - minor
+     - A layout fault that swaps two input-pair fingers keeps every net, so
+       LVS matches and no figure moves. A patch to the layout script alone
+       leaves the GDS built earlier in place.
+     - The layout fault leaves one unit of Ci1 off its net, which LVS sees as
+       3 pF against 4 pF, and its entry rebuilds the GDS with ``make layout``.
+     - The layout fault in the first integrator's configuration, failing
+       ``lvs``.

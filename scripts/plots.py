@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import decode  # noqa: E402
 import modulator_post  # noqa: E402
-import sndr  # noqa: E402
+import sine_fit  # noqa: E402
 
 
 def load(path):
@@ -46,7 +46,7 @@ def startup(build, out):
 def sine(build, out):
     run = modulator_post.read_run(os.path.join(build, "sine", "tt", "streams.txt"), 288)
     words = run["dout"][32:] / decode.CODES_PER_VOLT
-    filtered, delay = sndr.sinc_lowpass(words)
+    filtered, delay = sine_fit.sinc_lowpass(words)
     fig, ax = plt.subplots(2, 1, figsize=(7, 5))
     cycles = np.arange(len(words))
     ax[0].step(cycles, words, lw=0.5, where="post", label="DOUT / 7")

@@ -1,4 +1,4 @@
-"""SNDR of a short decoded record by low-pass filtering and a sine fit."""
+"""Sine power over the residual of a short decoded record, after a sinc^5 filter and a sine fit."""
 import numpy as np
 
 SINC_LENGTH = 16
@@ -17,12 +17,14 @@ def sinc_lowpass(words):
     return np.convolve(words, kernel, mode="valid"), (len(kernel) - 1) / 2.0
 
 
-def sine_fit_sndr(words, period_cycles):
+def signal_to_residual(words, period_cycles):
     """Fit a sine of the known period and a DC term to the filtered record.
 
-    Returns (sndr_db, amplitude, residual_rms). The amplitude is corrected for
-    the filter's gain at the tone; the residual holds in-band noise, distortion
-    and what the filter leaves of the shaped noise.
+    Returns (ratio_db, amplitude, residual_rms). The amplitude is corrected for
+    the filter's gain at the tone. The residual holds in-band noise, distortion
+    and what the filter leaves of the shaped noise, but the filter also takes up
+    to 20 dB off the shaped noise near the band edge, so the ratio is not the
+    in-band SNDR. A 256-word record is too short for an FFT to resolve the band.
     """
     if period_cycles <= 2:
         raise ValueError("period must be longer than two cycles")
@@ -36,8 +38,8 @@ def sine_fit_sndr(words, period_cycles):
     residual_rms = float(np.sqrt(np.mean(residual ** 2)))
     if residual_rms == 0:
         raise ValueError("residual is exactly zero; the record is not a converter output")
-    sndr_db = 20 * np.log10(filtered_amplitude / np.sqrt(2) / residual_rms)
-    return sndr_db, filtered_amplitude / sinc_gain(1.0 / period_cycles), residual_rms
+    ratio_db = 20 * np.log10(filtered_amplitude / np.sqrt(2) / residual_rms)
+    return ratio_db, filtered_amplitude / sinc_gain(1.0 / period_cycles), residual_rms
 
 
 def sinc_gain(frequency):
