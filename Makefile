@@ -1,17 +1,21 @@
 # ORISCA: benches, sign-off and tests
 CONFIG := signoff/orisca.toml
+CONFIGS := signoff/orisca.toml signoff/integrator1.toml
 PYTHON ?= python3
 
 .PHONY: check test signoff demo lock sim clean results layout
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# both configurations run whole, even when the first fails
 signoff:
 	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=int1_settle CORNER=ss_hot
 BENCH ?= modulator

@@ -34,14 +34,4 @@ xcin4 vgp outn cap_cmim w=25.77u l=25.77u
 
 xota vgp vgn outp outn cm vbn vbnc vbp vbpc AVDD VSS ota12
 xcm outp outn cm vcm vcmfb ph1 ph1b ph2 ph2b AVDD VSS cmfb
-
-* wire load estimates
-cwap ap VSS 40f
-cwan an VSS 40f
-cwbp bp VSS 20f
-cwbn bn VSS 20f
-cwgp vgp VSS 30f
-cwgn vgn VSS 30f
-cwop outp VSS 50f
-cwon outn VSS 50f
 .ends integrator1
