@@ -3,6 +3,8 @@ First integrator OTA, incremental DC gain across the differential output swing
 * from each output to its virtual ground and a current into the virtual grounds
 * set the output level; a CM servo at the CMFB node stands in for the switched
 * CMFB, which sets no DC level. The gain is v(out)/v(in) of the OTA at 100 Hz.
+.include $ROOT/circuits/bias.spice
+.include $ROOT/circuits/vcm_divider.spice
 
 vavdd avdd 0 {vdd}
 vrefp refp_s 0 2.15

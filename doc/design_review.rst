@@ -146,8 +146,10 @@ when the model is built.
      - The first integrator's own configuration would list integrator1,
        tgate, ota12 and cmfb, but its gain bench also instantiates the bias
        block, so ngspice stops on an unknown subcircuit.
-     - The bias block, and the VCM divider that the bench now shares, are
-       listed there too, with no layout.
+     - tgate, ota12 and cmfb are listed there with no layout. The bias block
+       and the VCM divider, which only the bench uses, are included by the
+       gain bench itself, because a listed cell with no layout fails the row
+       ("has no layout yet").
      - ``ota1_dc_gain`` in the first integrator's configuration.
    * - D5
      - minor
