@@ -41,6 +41,9 @@ set core_ring_width 1.0
 set core_margin 1.0
 set core_well_gap 2.0
 set core_trunk_width 0.4
+set core_track_width 0.8
+set core_track_gap 0.8
+set core_full_contact 8.0
 
 # Geometry helpers
 
@@ -153,14 +156,36 @@ proc core_ring {kind net x1 y1 x2 y2} {
     }
 }
 
+# Extent of a row's bus: its columns, plus the trunks and pins in
+# core_reach, the full row for the rail; a bus outside the rows (rail "")
+# is not held inside the rings
+proc core_span {net rail xs} {
+    global core_xl core_xr core_reach
+    set x1 [expr {$core_xl + 0.3}]
+    set x2 [expr {$core_xr - 0.3}]
+    if {$net eq $rail} {
+        return [list $x1 $x2]
+    }
+    if {[info exists core_reach($net)]} {
+        lappend xs {*}$core_reach($net)
+    }
+    set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+    set hi [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+    if {$rail ne ""} {
+        set lo [expr {max($x1, $lo)}]
+        set hi [expr {min($x2, $hi)}]
+    }
+    return [list $lo $hi]
+}
+
 # One generated MOS with its contact and gate positions
-proc core_device {type name w l nf x0 yd0} {
+proc core_device {type name w l nf x0 yd0 {vias 100} {cover 100}} {
     set margin [expr {$type eq "p" ? 0.62 : 0.37}]
     set xmargin [expr {$type eq "p" ? 0.62 : 0.0}]
     set x [core_snap [expr {$x0 - $xmargin}]]
     set y [core_snap [expr {$yd0 - $margin}]]
     box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::sg13_hv_${type}mos $name w $w l $l nf $nf doports 0
+    magic::gencell sg13g2::sg13_hv_${type}mos $name w $w l $l nf $nf doports 0 viasrc $vias viadrn $vias diffcov $cover
     select cell $name
     lassign [box values] bx1 by1 bx2 by2
     set expect [expr {[core_devwidth $l $nf] + ($type eq "p" ? 1.24 : 0.0)}]
@@ -179,7 +204,8 @@ proc core_dummy_tie {gx cx pady} {
 # nets listing its nf+1 contact columns left to right and gates its fingers,
 # where "*" marks a dummy finger tied to the row's rail.
 proc core_row {type rail w l segments tracks gtop gbot ybase {centres {}}} {
-    global core_xl core_xr core_ring_gap core_ring_width core_seg_gap core_rows
+    global core_xl core_xr core_ring_gap core_ring_width core_seg_gap core_rows core_track_width
+    global core_track_gap core_full_contact
     set pitch [core_pitch $l]
     set yd0 [expr {$ybase + $core_ring_width + $core_ring_gap}]
     set yd1 [expr {$yd0 + $w}]
@@ -209,50 +235,60 @@ proc core_row {type rail w l segments tracks gtop gbot ybase {centres {}}} {
         error "row of [llength $segments] segments is wider than the ring"
     }
 
-    # Tracks
+    # Narrow tracks.  On wide fingers the source and drain contacts are cut
+    # to the band that the tracks need, which shortens the Metal1 stripes
+    # that couple neighbouring columns; narrow fingers keep full contacts
+    # and spread their tracks over the finger.
     set ntrack [llength $tracks]
+    set cover 100
     if {$ntrack > 0} {
         set usable [expr {$w - 0.6}]
-        set bw [expr {min(3.0, ($usable - ($ntrack - 1) * 0.35) / $ntrack)}]
-        set bw [expr {floor($bw / 0.01) * 0.01}]
-        if {$bw < 0.4} {
+        set bw [expr {min($core_track_width, ($usable - ($ntrack - 1) * $core_track_gap) / $ntrack)}]
+        set bw [expr {max(0.5, floor($bw / 0.01) * 0.01)}]
+        if {$ntrack * $bw + ($ntrack - 1) * 0.4 > $usable} {
             error "too many tracks for a $w um finger"
         }
+        set step [expr {$ntrack > 1 ? ($usable - $bw) / ($ntrack - 1) : 0.0}]
         set ty [expr {$yd1 - 0.3 - $bw / 2.0}]
+        if {$w > $core_full_contact} {
+            set step [expr {$bw + $core_track_gap}]
+            set band [expr {$ntrack * $bw + ($ntrack - 1) * $core_track_gap + 0.8}]
+            set cover [expr {min(100, int(ceil(100.0 * $band / ($w - 0.3))))}]
+            set ty [expr {($yd0 + $yd1) / 2.0 + ($ntrack - 1) * $step / 2.0}]
+        }
         foreach net $tracks {
-            set tracky($net) $ty
-            core_bus $net [expr {$core_xl + 0.3}] [expr {$core_xr - 0.3}] $ty $bw
-            set ty [expr {$ty - $bw - 0.35}]
+            set tracky($net) [expr {round($ty / 0.01) * 0.01}]
+            set ty [expr {$ty - $step}]
         }
     }
 
-    # Gate buses
-    if {$gtop ne ""} {
-        core_bus $gtop [expr {$core_xl + 0.3}] [expr {$core_xr - 0.3}] $padtop 0.3
-    }
-    if {$gbot ne ""} {
-        core_bus $gbot [expr {$core_xl + 0.3}] [expr {$core_xr - 0.3}] $padbot 0.3
-    }
-
-    # Devices and their connections
+    # Devices and their connections.  Rows with tracks get no source or
+    # drain vias from the generator, so that Metal2 sits only where a
+    # column meets its own track rather than along the whole finger.
+    set vias [expr {$ntrack > 0 ? 0 : 100}]
     set columns {}
     set n 0
     foreach seg $segments x0 $xs {
         lassign $seg nf nets gates
-        core_device $type "[lindex $core_rows end]_$n" $w $l $nf $x0 $yd0
+        core_device $type "[lindex $core_rows end]_$n" $w $l $nf $x0 $yd0 $vias $cover
         incr n
         set c0 [expr {$x0 + 0.15}]
         for {set i 0} {$i <= $nf} {incr i} {
             set cx [expr {$c0 + $i * $pitch}]
             set net [lindex $nets $i]
             lappend columns [list $cx $net]
+            lappend span($net) $cx
             if {[info exists tracky($net)]} {
-                core_via via2 $cx $tracky($net) 0.2 [expr {$bw - 0.1}]
+                set ty $tracky($net)
+                core_via via1 $cx $ty 0.2 [expr {$bw - 0.1}]
+                core_via via2 $cx $ty 0.2 [expr {$bw - 0.1}]
+                core_rect m2 [expr {$cx - 0.15}] [expr {$ty - $bw / 2.0}] [expr {$cx + 0.15}] [expr {$ty + $bw / 2.0}]
             }
         }
         for {set i 0} {$i < $nf} {incr i} {
             set gx [expr {$c0 + ($i + 0.5) * $pitch}]
             set gate [lindex $gates $i]
+            lappend span($gate) $gx
 
             # The generator's gate pads are below Metal2's minimum area
             set hw [expr {($l - 0.22) / 2.0}]
@@ -272,10 +308,10 @@ proc core_row {type rail w l segments tracks gtop gbot ybase {centres {}}} {
                     set inner $left
                 }
                 core_dummy_tie $gx $outer $padtop
-                core_rect m1 [expr {$outer - 0.15}] [expr {$yd1 - 0.2}] [expr {$outer + 0.15}] $padtop
+                core_rect m1 [expr {$outer - 0.15}] [expr {($yd0 + $yd1) / 2.0}] [expr {$outer + 0.15}] $padtop
                 if {$nf == 1} {
                     core_dummy_tie $gx $inner $padbot
-                    core_rect m1 [expr {$inner - 0.15}] $padbot [expr {$inner + 0.15}] [expr {$yd0 + 0.2}]
+                    core_rect m1 [expr {$inner - 0.15}] $padbot [expr {$inner + 0.15}] [expr {($yd0 + $yd1) / 2.0}]
                 }
                 # Outer column to the tap ring
                 if {$outer < ($core_xl + $core_xr) / 2.0} {
@@ -291,6 +327,17 @@ proc core_row {type rail w l segments tracks gtop gbot ybase {centres {}}} {
                 error "gate $gate has no bus in its row"
             }
         }
+    }
+
+    # Tracks and gate buses cut to their own contacts, trunks and pins
+    foreach net $tracks {
+        core_bus $net {*}[core_span $net $rail $span($net)] $tracky($net) $bw
+    }
+    if {$gtop ne ""} {
+        core_bus $gtop {*}[core_span $gtop $rail $span($gtop)] $padtop 0.3
+    }
+    if {$gbot ne ""} {
+        core_bus $gbot {*}[core_span $gbot $rail $span($gbot)] $padbot 0.3
     }
 
     # Ring and well
@@ -398,7 +445,7 @@ proc core_cap {name cx cy side top bottom dtop dbottom} {
 proc draw_int1_core {} {
     global core_ng core_wf core_l core_tgate_wn core_tgate_wp core_tgate_l
     global core_seg_gap core_ring_gap core_ring_width core_margin core_well_gap core_cap_side
-    global core_xl core_xr core_buses core_rows core_pin core_size
+    global core_xl core_xr core_buses core_rows core_pin core_size core_reach
     global core_split core_unit
 
     core_check_even xm0 xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12
@@ -431,12 +478,13 @@ proc draw_int1_core {} {
     # NMOS cascodes, one diffusion for each unit
     set split [core_split [expr {$core_ng(xm7) / $core_unit(ncasc)}] $core_split(ncasc)]
     for {set r 0} {$r < $core_split(ncasc)} {incr r} {
-        lappend rows ncasc$r n VSS xm7 {outp sp outn sn} vbnc "" 0 \
+        set tracks [expr {$r % 2 ? {sn outn sp outp} : {sp outp sn outn}}]
+        lappend rows ncasc$r n VSS xm7 $tracks vbnc "" 0 \
             [core_unit_segments {{sp outp} {sn outn}} vbnc [lindex $split $r] $core_unit(ncasc) [expr {$r % 2}] VSS]
     }
 
     # PMOS cascodes
-    lappend rows pcasc p AVDD xm5 {outp fp outn fn} vbpc "" 1 \
+    lappend rows pcasc p AVDD xm5 {fp outp fn outn} vbpc "" 1 \
         [core_unit_segments {{fp outp} {fn outn}} vbpc [expr {$core_ng(xm5) / $core_unit(pcasc)}] $core_unit(pcasc) 0 AVDD]
 
     # PMOS sources, rows in cross-coupled order
@@ -472,6 +520,22 @@ proc draw_int1_core {} {
     set core_xl [expr {$xc - $inner / 2.0}]
     set core_xr [expr {$xc + $inner / 2.0}]
 
+    # Trunk positions, and the side pins that buses must reach
+    array unset core_reach
+    set trunks {
+        vgn -1.0 vgp 1.0 outp -14.0 outn 14.0 tail 0.0 fp -3.0 fn 3.0
+        sp -5.0 sn 5.0 vbn -7.0 vbn 7.0 vbp -9.0 vbp 9.0 vbnc -10.0 vbnc 10.0 cm 0.0
+    }
+    foreach {net dx} $trunks {
+        lappend core_reach($net) [expr {$xc + $dx}]
+    }
+    foreach {net side} {vbp left vbn right vbpc right vbnc left ph1 left ph2 right ph1b left ph2b right} {
+        lappend core_reach($net) [expr {$side eq "left" ? $core_xl + 0.3 : $core_xr - 0.3}]
+    }
+    set pinx(vcm) 0.5
+    set pinx(cm) 0.5
+    set pinx(vcmfb) [expr {$width - 0.5}]
+
     # Sensing and refreshed caps, 2 by 2
     set pitch [expr {$core_cap_side + 1.2 + 1.0}]
     set ycap [expr {$core_margin + $pitch / 2.0}]
@@ -482,28 +546,24 @@ proc draw_int1_core {} {
     lappend drops {*}[core_cap ccp [expr {$xc - $capx}] $ycap2 -1 outp cm 8.55 10.0]
     lappend drops {*}[core_cap ccn [expr {$xc + $capx}] $ycap2 1 outn cm 8.55 10.0]
 
-    # Channel between the caps and the switches
+    # Channel between the caps and the switches.  The halves of a pair
+    # share a track, each bus cut to its own drops, switches and trunk.
     set y [expr {$ycap2 + $pitch / 2.0 + 0.5}]
-    set channel {bn bp an ap vcmfb vcm cm outn outp}
-    foreach net $channel {
-        set x1 [expr {$core_xl - $core_ring_width}]
-        set x2 [expr {$core_xr + $core_ring_width}]
-        if {$net eq "vcm"} {
-            set x1 0.5
+    set channel {{bp bn} vcmfb vcm cm {ap an} {outp outn}}
+    foreach track $channel {
+        foreach net $track {
+            set chan($net) [expr {$y + 0.25}]
         }
-        if {$net eq "vcmfb"} {
-            set x2 [expr {$width - 0.5}]
-        }
-        core_bus $net $x1 $x2 [expr {$y + 0.25}] 0.5
-        set chan($net) [expr {$y + 0.25}]
-        set y [expr {$y + 1.0}]
+        set y [expr {$y + 1.2}]
     }
     foreach drop $drops {
         lassign $drop net x yv
+        lappend core_reach($net) $x
         core_rect m4 [expr {$x - 0.2}] [expr {$yv - 0.25}] [expr {$x + 0.2}] [expr {$chan($net) + 0.25}]
         core_via via3 $x $chan($net) 0.2 0.3
     }
     core_label vcm 0 [expr {$chan(vcm) - 0.4}] 1.0 [expr {$chan(vcm) + 0.4}] metal3
+    core_label cm 0 [expr {$chan(cm) - 0.4}] 1.0 [expr {$chan(cm) + 0.4}] metal3
     core_label vcmfb [expr {$width - 1.0}] [expr {$chan(vcmfb) - 0.4}] $width [expr {$chan(vcmfb) + 0.4}] metal3
 
     # Transmission gates, NMOS row below the PMOS row, switch k's two
@@ -541,6 +601,20 @@ proc draw_int1_core {} {
         core_rect m4 [expr {$cx - 0.2}] [expr {$chan($net) - 0.25}] [expr {$cx + 0.2}] [expr {$pmid + 0.7}]
         core_via via3 $cx $chan($net) 0.2 0.3
     }
+    foreach col $ncols {
+        lassign $col cx net
+        lappend core_reach($net) $cx
+    }
+    foreach track $channel {
+        foreach net $track {
+            set xs $core_reach($net)
+            if {[info exists pinx($net)]} {
+                lappend xs $pinx($net)
+            }
+            core_bus $net {*}[core_span $net "" $xs] $chan($net) 0.5
+        }
+    }
+
     set tgy(ph1) $npt
     set tgy(ph2) $npb
     set tgy(ph1b) $ppt
@@ -564,14 +638,11 @@ proc draw_int1_core {} {
     set top [expr {$height - 0.5}]
     set yinput [lindex [dict get $geometry input] 0]
     set ybottom [expr {$chan(bn) - 1.0}]
-    foreach {net dx} {vgn -1.0 vgp 1.0 outp -12.0 outn 12.0} {
+    foreach {net dx} {vgn -1.0 vgp 1.0 outp -14.0 outn 14.0} {
         core_label $net [expr {$xc + $dx - 0.5}] [expr {$height - 1.0}] [expr {$xc + $dx + 0.5}] $height metal3
         lappend core_buses [list $net [expr {$xc + $dx - 0.5}] [expr {$xc + $dx + 0.5}] [expr {$height - 0.5}] 1.0]
     }
-    foreach {net dx} {
-        vgn -1.0 vgp 1.0 outp -12.0 outn 12.0 tail 0.0 fp -3.0 fn 3.0
-        sp -5.0 sn 5.0 vbn -7.0 vbn 7.0 vbp -9.0 vbp 9.0 vbnc -10.0 vbnc 10.0 cm 0.0
-    } {
+    foreach {net dx} $trunks {
         core_trunk $net [expr {$xc + $dx}] $ybottom $height
     }
     foreach {net dx} {VSS 0.5 AVDD 1.3} {
@@ -587,7 +658,6 @@ proc draw_int1_core {} {
         vbn right [lindex [dict get $geometry tail] 3] \
         vbpc right [lindex [dict get $geometry pcasc] 3] \
         vbnc left [lindex [dict get $geometry ncasc0] 3] \
-        cm left [lindex [dict get $geometry sink0] 4] \
         ph1 left $tgy(ph1) ph2 right $tgy(ph2) \
         ph1b left $tgy(ph1b) ph2b right $tgy(ph2b) \
         VSS left [expr {$yinput - 0.5}] \
