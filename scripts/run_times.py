@@ -1,6 +1,6 @@
 """Elapsed time of each one-thread ngspice run of the last `signoff run`.
 
-Each run has its own folder under build/signoff/orisca/spec/BENCH/WHERE, with
+Each run has its own folder under build/signoff/CONFIG/spec/BENCH/WHERE, with
 run.sp written when the run starts and run.log closed when ngspice ends. With
 no more runs than cores, this elapsed time is the run's CPU time to within a
 few percent.
@@ -13,21 +13,23 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def main():
-    build = os.environ.get("SIGNOFF_BUILD", os.path.join(ROOT, "build", "signoff", "orisca"))
-    base = os.path.join(build, "spec")
-    runs = sorted(glob.glob(os.path.join(base, "*", "*", "run.log")))
-    if not runs:
-        sys.exit(f"run_times: no runs under {base}")
-    benches = {}
-    for log in runs:
-        folder = os.path.dirname(log)
-        bench = os.path.basename(os.path.dirname(folder))
-        seconds = os.path.getmtime(log) - os.path.getmtime(os.path.join(folder, "run.sp"))
-        benches.setdefault(bench, []).append(seconds)
+    build_root = os.environ.get("SIGNOFF_BUILD", os.path.join(ROOT, "build", "signoff"))
     print("| Bench | Runs | Longest run | All runs |")
     print("|---|---|---|---|")
-    for bench, times in sorted(benches.items()):
-        print(f"| {bench} | {len(times)} | {max(times) / 60:.1f} min | {sum(times) / 60:.1f} min |")
+    for config in ("orisca", "integrator1"):
+        base = os.path.join(build_root, config, "spec")
+        runs = sorted(glob.glob(os.path.join(base, "*", "*", "run.log")))
+        if not runs:
+            sys.exit(f"run_times: no runs under {base}")
+        benches = {}
+        for log in runs:
+            folder = os.path.dirname(log)
+            bench = os.path.basename(os.path.dirname(folder))
+            seconds = os.path.getmtime(log) - os.path.getmtime(os.path.join(folder, "run.sp"))
+            benches.setdefault(bench, []).append(seconds)
+        for bench, times in sorted(benches.items()):
+            label = bench if config == "orisca" else f"{bench} ({config})"
+            print(f"| {label} | {len(times)} | {max(times) / 60:.1f} min | {sum(times) / 60:.1f} min |")
 
 
 if __name__ == "__main__":
