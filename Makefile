@@ -43,3 +43,22 @@ clean:
 # the README's results table, from the last signoff run
 results:
 	$(PYTHON) scripts/results_table.py
+
+# each block's shortest bench at the corner crossings, outside CI: make crossings -j3
+# The long runs are listed first so that they start early. A run that fails leaves
+# its log for the table to record, and the other runs go on.
+CROSSING_CORNERS := ff_hot_low ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := startup int1_settle int1_gain loop_gain ladder flash
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+NOMINAL_BENCHES := ladder flash
+
+.PHONY: crossings
+crossings: $(CROSSING_LOGS)
+	$(PYTHON) scripts/crossings_table.py --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(if $(filter $(basename $*),$(NOMINAL_BENCHES)),--samples 0) --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@mv $@.part $@; tail -n 3 $@
+
+FORCE:

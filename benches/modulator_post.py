@@ -79,6 +79,7 @@ def read_run(path, cycles):
     after = time > RAMP_END
     common_modes = np.array([0.5 * (col[f"v(xdut.x{s}p)"] + col[f"v(xdut.x{s}n)"])[after]
                              for s in range(1, 5)])
+    run["cm_peaks"] = common_modes.max(axis=1)
     run["cm_peak"] = float(common_modes.max())
     run["cm_low"] = float(common_modes.min())
     run["vcm_peak"] = float(col["v(xdut.vcm)"][after].max())
@@ -97,8 +98,8 @@ def main():
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--prefix", default="")
     args = parser.parse_args()
-    if (args.vin is None) == (args.sine_period is None):
-        parser.error("give exactly one of --vin and --sine-period")
+    if args.vin is not None and args.sine_period is not None:
+        parser.error("give at most one of --vin and --sine-period")
 
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     total = args.skip + args.cycles
@@ -113,7 +114,7 @@ def main():
         print(f"{prefix}residual_db = {residual_db:.2f}")
         print(f"sine_amplitude_v = {amplitude:.4f}")
         print(f"stage_one_residual_db = {stage_one_db:.2f}")
-    else:
+    elif args.vin is not None:
         mean_v, error_pct = decode.decoded_error_pct(run["dout"], args.vin, args.skip, args.cycles)
         print(f"{prefix}error_pct = {abs(error_pct):.4f}")
         print(f"{prefix}error_signed_pct = {error_pct:.4f}")
@@ -122,6 +123,8 @@ def main():
     print(f"bubbles = {run['bubbles']}")
     for stage, swing in enumerate(run["swing"], start=1):
         print(f"x{stage}_peak_v = {swing[window].max():.4f}")
+    for stage, peak in enumerate(run["cm_peaks"], start=1):
+        print(f"x{stage}_cm_peak_v = {peak:.3f}")
     print(f"output_cm_peak_v = {run['cm_peak']:.3f}")
     print(f"output_cm_low_v = {run['cm_low']:.3f}")
     print(f"vcm_peak_v = {run['vcm_peak']:.3f}")

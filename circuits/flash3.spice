@@ -4,7 +4,7 @@
 + tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28
 + lat t6 t5 t4 t3 t2 t1 t0 dacp dacn ph2d AVDD DVDD VSS
 
-* comparator m trips at x4 = m/14 V
+* comparator m trips at x4 = (m - 3)/14 V
 xcmp0 x4p x4n tap11 tap17 lat q0 qb0 t0 AVDD DVDD VSS comparator
 xcmp1 x4p x4n tap12 tap16 lat q1 qb1 t1 AVDD DVDD VSS comparator
 xcmp2 x4p x4n tap13 tap15 lat q2 qb2 t2 AVDD DVDD VSS comparator
