@@ -151,8 +151,53 @@ Start-up over 32 cycles
    ff_cold, for 0.5 mA more. A short overshoot in the first cycles remains,
    while the bias comes up just after the ramp.
 
+First integrator layout
+-----------------------
+
+Outputs at three times their wiring budget
+   The first drawing of the OTA core gave 165 fF on each output and about
+   300 fF on each fold node, against 50 fF budgeted for the outputs. The
+   kit's MOS generator puts full-height Metal1 and Metal2 stripes on every
+   source and drain, so neighbouring stripes coupled (47 fF from outp to fp
+   in the PMOS cascodes alone), and the Metal3 buses crossed every stripe in
+   their row. Rows with buses now take no source or drain vias from the
+   generator, Metal2 sits only where a column meets its own bus, wide fingers
+   have their contacts cut to the band that the buses need, the buses are cut
+   to the span of their contacts, and no output runs beside a gate bus or the
+   other output. The core's share fell to 58 fF on each output and 64 fF on
+   each fold node.
+
+Virtual grounds and outputs still over their estimates
+   The whole block extracts 41 to 44 fF from each virtual ground to VSS
+   against the 30 fF estimate, and 58 to 62 fF from each output against
+   50 fF. The plates set a floor that rerouting cannot remove: one extracted
+   1 pF unit shows about 8.2 fF from its Metal5 plate and 3.6 fF from its
+   TopMetal1 plate to the substrate, so the four Ci1 units alone put about
+   33 fF on each output and 14.5 fF on each virtual ground. The TopMetal1
+   plates face the virtual grounds for that reason. Moving the phase-2
+   top-plate switch next to the plate bus took 106 um of Metal4 off each
+   virtual ground. The settling and gain rows, which run on this
+   extraction, keep their margins.
+
+Gain row failed on blocks with no layout
+   The first integrator's own configuration listed the bias block and the
+   VCM divider with no layout, because its gain bench instantiates them, and
+   signoff then failed the row with "vcm_divider, bias has no layout yet".
+   The gain bench now includes those two schematics itself. In the modulator
+   configuration they are listed cells, whose copies take precedence.
+
 Benches and simulation
 ----------------------
+
+Flash bench stopping on a time step
+   The flash threshold search stopped with "timestep too small" at node refp
+   in 1 or 2 of 30 mismatch samples, always while a latch regenerated, with
+   gear or trap and at any tolerance. A plain resistor in place of the
+   ladder strap or the VCM divider resistor made it go away. The strobe now
+   has a breakpoint every 0.1 ns of its 0.5 ns rising edge, which keeps the
+   steps short while the latches regenerate, and 60 of 60 runs completed.
+   The operating points also reported a singular matrix from the unused
+   thermal nodes of the rsil and rppd models, which rshunt = 1e12 ties down.
 
 Ladder bench with floating DAC nodes
    With all tap switches open, the DAC nodes floated, the operating point

@@ -228,7 +228,9 @@ def source_note():
                             capture_output=True, text=True).stdout.strip()
     if not commit:
         return "The commit of the run is not known."
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # the document itself is left out, since each run rewrites it
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                            ".", ":!doc/crossings.rst"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     note = f"The run was made on commit {commit}"
     if dirty:
