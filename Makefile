@@ -40,9 +40,12 @@ lock:
 clean:
 	rm -rf build
 
-# the README's results table, from the last signoff run
+# the README's results and capacitance tables, from the last signoff run
+SIGNOFF_BUILD ?= build/signoff
 results:
-	$(PYTHON) scripts/results_table.py
+	SIGNOFF_BUILD=$(SIGNOFF_BUILD) $(PYTHON) scripts/results_table.py
+	$(PYTHON) scripts/net_capacitance.py $(SIGNOFF_BUILD)/integrator1/netlists/integrator1.spice \
+	    vgp=30 vgn=30 outp=50 outn=50 ap=40 an=40 bp=20 bn=20 cm xota_fp xota_fn --readme README.md
 
 # each block's shortest bench at the corner crossings, outside CI: make crossings -j3
 # The long runs are listed first so that they start early. A run that fails leaves

@@ -37,7 +37,7 @@ def startup(build, out):
         ax.plot(time[window], cm[window], label=f"x{stage} common mode", lw=0.7)
     ax.set_xlabel("time (ns), supplies ramped over the first 100 ns")
     ax.set_ylabel("V")
-    ax.set_title("Start-up at tt, -0.5 V DC input (schematic)")
+    ax.set_title("Start-up at tt, -0.5 V DC input (integrator1 extracted, the rest schematic)", fontsize=9)
     ax.legend(fontsize=7, ncol=3)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
@@ -54,7 +54,7 @@ def sine(build, out):
     ax[0].set_xlabel("clock cycle after start-up")
     ax[0].set_ylabel("V")
     ax[0].legend(fontsize=7)
-    ax[0].set_title("558 kHz sine at -6 dBFS, decoded by cancel.sv (schematic, tt)")
+    ax[0].set_title("558 kHz sine at -6 dBFS, decoded by cancel.sv (tt, integrator1 extracted, the rest schematic)", fontsize=9)
     spectrum = np.abs(np.fft.rfft(words * np.blackman(len(words)))) ** 2
     spectrum /= spectrum.max()
     freq = np.fft.rfftfreq(len(words), 28e-9) / 1e6

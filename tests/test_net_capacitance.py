@@ -37,6 +37,13 @@ class NetCapacitance(unittest.TestCase):
         self.assertAlmostEqual(net_capacitance.parse_value("40f"), 40e-15)
         self.assertAlmostEqual(net_capacitance.parse_value("2e-14"), 2e-14)
 
+    def test_table_with_estimate(self):
+        text = net_capacitance.table(self.capacitors, ["a=10", "b"], "netlist")
+        self.assertIn("| a | 10 | 12.0 | 15.0 |", text)
+        self.assertIn("| b | - | 20.0 | 23.0 |", text)
+        with self.assertRaises(ValueError):
+            net_capacitance.table(self.capacitors, ["missing"], "netlist")
+
     def test_garbled_or_empty_fails(self):
         with self.assertRaises(ValueError):
             net_capacitance.read_capacitors(["Cw0 a VSS twelve"])
