@@ -128,8 +128,10 @@ when the model is built.
        3.1 V near 140 ns at tt and pulled VCM to 2.1 V.
      - ``vbn`` lagged ``vbp`` at power-up, so the PMOS sources were on before
        the NMOS sinks. A small device now pulls ``vbn`` up from ``ibias``
-       during the ramp and is off in operation. The peak fell to about 2.2 V
-       and VCM's to 1.71 V.
+       during the ramp and is off in operation. In the CI run at 35d42d1 the
+       peak is 2.28 to 2.53 V over the four corners, VCM's 1.80 to 1.86 V,
+       and start-up takes 2 to 7 cycles. Outputs and VCM stay inside the
+       supplies, so no junction is forward-biased.
      - ``modulator`` prints ``output_cm_peak_v``, ``output_cm_low_v`` and
        ``vcm_peak_v``, and its ``startup`` row.
    * - F4
@@ -138,7 +140,9 @@ when the model is built.
        of the limit before any layout. Phase 2 began with a 0.8 V wrong-way
        kick and about 5 ns of slewing.
      - The slewing was set by the 0.2 mA output branches of ota12. They now
-       run 0.4 mA, with 1.0 mA PMOS sources.
+       run 0.4 mA, with 1.0 mA PMOS sources. In the CI run at 35d42d1 the
+       step settles in 9.00 ns at ss_hot on the C-only extraction (3 ns of
+       margin), and the gain is 65.2 dB.
      - ``int1_settle`` on the C-only extraction of the drawn first integrator
        at every corner, with at least 1 ns of margin.
    * - D4
