@@ -108,7 +108,7 @@ Reference current over budget
    with the switched-capacitor charge the modulator drew 0.29 mA and 0.34 mA
    from REFP. Through the bench's 10 ohm sources that is a 0.5 percent gain
    error, nearly all of the conversion error. The ladder units are now
-   110 um long (390 ohm), which also halves their mismatch area penalty. The
+   110 um long (390 ohm), which nearly doubles their area and so lowers their mismatch. The
    ladder and divider draw 162 uA at tt and 195 uA at ff_cold. The divider
    was kept at 7 kohm a side, since a 14 kohm divider let VCM wander by
    50 mV during start-up.
