@@ -89,6 +89,23 @@ def read_run(path, cycles):
     return run
 
 
+def print_run_figures(run, window, total):
+    """Bubbles, swings, common modes and start-up of one run."""
+    print(f"bubbles = {run['bubbles']}")
+    for stage, swing in enumerate(run["swing"], start=1):
+        print(f"x{stage}_peak_v = {swing[window].max():.4f}")
+    for stage, peak in enumerate(run["cm_peaks"], start=1):
+        print(f"x{stage}_cm_peak_v = {peak:.3f}")
+    print(f"output_cm_peak_v = {run['cm_peak']:.3f}")
+    print(f"output_cm_low_v = {run['cm_low']:.3f}")
+    print(f"vcm_peak_v = {run['vcm_peak']:.3f}")
+    startup = startup_cycles(run["late"], run["cm_errors"])
+    if startup is None:
+        print("modulator_post: an output common mode is still outside 50 mV at the end of the run")
+        startup = total
+    print(f"startup_cycles = {startup}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--streams", default="streams.txt", help="the deck's wrdata file")
@@ -120,19 +137,7 @@ def main():
         print(f"{prefix}error_signed_pct = {error_pct:.4f}")
         print(f"decoded_mean_v = {mean_v:.5f}")
 
-    print(f"bubbles = {run['bubbles']}")
-    for stage, swing in enumerate(run["swing"], start=1):
-        print(f"x{stage}_peak_v = {swing[window].max():.4f}")
-    for stage, peak in enumerate(run["cm_peaks"], start=1):
-        print(f"x{stage}_cm_peak_v = {peak:.3f}")
-    print(f"output_cm_peak_v = {run['cm_peak']:.3f}")
-    print(f"output_cm_low_v = {run['cm_low']:.3f}")
-    print(f"vcm_peak_v = {run['vcm_peak']:.3f}")
-    startup = startup_cycles(run["late"], run["cm_errors"])
-    if startup is None:
-        print("modulator_post: an output common mode is still outside 50 mV at the end of the run")
-        startup = total
-    print(f"startup_cycles = {startup}")
+    print_run_figures(run, window, total)
 
 
 if __name__ == "__main__":
