@@ -22,21 +22,33 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     total = SKIP + CYCLES
 
-    # transistors
-    transistor_dir = os.path.join(run_dir, "transistor")
-    figures = spice_deck.run(os.path.join(HERE, "agreement.sp"), transistor_dir, expect=["iref_ma"])
-    print(f"iref_ma = {figures['iref_ma']:.4f}")
-    run = modulator_post.read_run(os.path.join(transistor_dir, "streams.txt"), total)
-    transistor_mean, transistor_error = decode.decoded_error_pct(run["dout"], VIN, SKIP, CYCLES)
-    print(f"transistor_error_pct = {abs(transistor_error):.4f}")
-    print(f"transistor_error_signed_pct = {transistor_error:.4f}")
-    print(f"transistor_mean_v = {transistor_mean:.5f}")
-    modulator_post.print_run_figures(run, slice(SKIP, total), total)
-
-    # block parameters of the same corner, then the model
+    # The parameter decks run beside the long transistor run, so that the bench
+    # takes no longer than that run. Each ngspice run still has one thread.
     params = os.path.join(run_dir, "params.txt")
-    subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "block_params.py"), "--out", params],
-                   check=True)
+    with open(os.path.join(run_dir, "block_params.log"), "w") as log:
+        blocks = subprocess.Popen([sys.executable, os.path.join(ROOT, "scripts", "block_params.py"),
+                                   "--out", params], stdout=log, stderr=subprocess.STDOUT)
+
+    try:
+        # transistors
+        transistor_dir = os.path.join(run_dir, "transistor")
+        figures = spice_deck.run(os.path.join(HERE, "agreement.sp"), transistor_dir, expect=["iref_ma"])
+        print(f"iref_ma = {figures['iref_ma']:.4f}")
+        run = modulator_post.read_run(os.path.join(transistor_dir, "streams.txt"), total)
+        transistor_mean, transistor_error = decode.decoded_error_pct(run["dout"], VIN, SKIP, CYCLES)
+        print(f"transistor_error_pct = {abs(transistor_error):.4f}")
+        print(f"transistor_error_signed_pct = {transistor_error:.4f}")
+        print(f"transistor_mean_v = {transistor_mean:.5f}")
+        modulator_post.print_run_figures(run, slice(SKIP, total), total)
+    except BaseException:
+        blocks.kill()
+        raise
+
+    # the model with the block parameters of the same corner
+    if blocks.wait() != 0:
+        raise RuntimeError("block parameters failed, see block_params.log")
+    with open(os.path.join(run_dir, "block_params.log")) as log:
+        sys.stdout.write(log.read())
     dout = model_run.run_model(params, os.path.join(run_dir, "model"), total, 0.0, 0, seed,
                                settle=0, offset_v=VIN)
     model_mean, model_error = decode.decoded_error_pct(dout, VIN, SKIP, CYCLES)

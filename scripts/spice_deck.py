@@ -67,7 +67,10 @@ def run(deck_path, workdir, expect=()):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice not found")
 
-    result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
+    # included files name the project as $ROOT, which ngspice reads from the environment
+    environment = dict(os.environ, ROOT=ROOT)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=environment,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(workdir, name + ".log"), "w") as f:
         f.write(log)
