@@ -65,3 +65,29 @@ build/crossings/%.log: FORCE
 	@mv $@.part $@; tail -n 3 $@
 
 FORCE:
+
+# SNDR against input level from the model, outside CI. Each corner's block
+# parameters come from a nominal model_dr run; the first corner also gives the
+# spectrum at -6 dBFS. The outputs in doc/ are committed with the run named in them.
+SNDR_CORNERS ?= tt ss_hot
+.PHONY: sndr-curve
+sndr-curve:
+	for corner in $(SNDR_CORNERS); do \
+	  signoff sim $(CONFIG) model_dr --corner $$corner --samples 0 --out build/sndr/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/sndr_curve.py $(foreach corner,$(SNDR_CORNERS),--params $(corner)=build/sndr/$(corner)/spec/model_dr/$(corner)/params.txt) \
+	    --workdir build/sndr/model --out doc
+
+# cancellation logic through the stock OpenROAD flow, as CI's flow bench runs it
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/logic_flow.py
+
+# power by block at tt, outside CI, into doc/power_table.rst (about 11 min on one core)
+POWER_RUN := build/power/tt
+.PHONY: power
+power:
+	@test -s build/layout/integrator1.gds || { echo "power: build/layout/integrator1.gds is missing, run make layout first"; exit 1; }
+	rm -rf $(POWER_RUN)
+	signoff sim benches/power.toml power_blocks --corner tt --out $(POWER_RUN)
+	$(PYTHON) scripts/power_table.py $(POWER_RUN) --out doc/power_table.rst

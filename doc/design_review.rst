@@ -8,9 +8,7 @@ simulated; the last column names the bench or run that now covers each case.
 
 The first circuit was then reviewed as built (F1 to F4), from its netlists,
 benches and the first integrator's step at ss_hot, and the plan for the
-layout was reviewed before drawing (D4 and D5). The review of the layout plan
-also found D1 to D3, which concern the real-number model and are entered here
-when the model is built.
+layout, the model and the logic flow was reviewed before that work (D1 to D5).
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +143,39 @@ when the model is built.
        margin), and the gain is 65.2 dB.
      - ``int1_settle`` on the C-only extraction of the drawn first integrator
        at every corner, with at least 1 ns of margin.
+   * - D1
+     - serious
+     - The circuit slip first meant to move the model (one Ci1 unit removed
+       from integrator1.spice) changes nothing once the first integrator is
+       drawn, because the models configuration simulates the extraction of the
+       unchanged GDS and runs no LVS.
+     - The slip sits in integrator2, which stays schematic. Its x1 capacitors
+       are drawn at the size of the 0.25 pF Y1 unit, so g2 is half its value
+       and the first stage's error leaks through (1 - z^-1)^2. On the ideal
+       model the dynamic range falls from 84.6 dB to 53.3 dB (59.3 dB with g2
+       25 percent low), which ``tests/test_model.py`` holds.
+     - The fault ``int2_x1_capacitor``, failing the own row
+       ``model_dr_typical`` (``model_dr`` at tt with no samples).
+   * - D2
+     - serious
+     - ``model_dr`` at 2 minutes a run does not hold if its parameter decks
+       are like ``int1_settle``: four 590 ns warm-ups, nine comparator
+       searches and four gain sweeps come to about 8.5 minutes a set, and
+       twenty sample runs would take CI to about an hour.
+     - Parameter decks that start from an operating point held by DC servos
+       and run two or three cycles. One set was timed at ss_cold before the
+       budget was set, and the model-moving fault aims at a single tt run.
+     - The run-time table in the README, from the CI run.
+   * - D3
+     - serious
+     - ``agreement`` could not get typical block parameters: a deck with a
+       post script gets no corner header, benches share no results, and
+       ``model_dr`` has no nominal tt run.
+     - ``agreement`` is a command bench. It runs the whole-modulator deck at
+       +0.5 V DC, the parameter decks beside it, and the model at tt over the
+       same 32 + 256 cycles.
+     - ``model_agreement`` and ``conversion_typical``, both from the one
+       ``agreement`` run.
    * - D4
      - minor
      - The first integrator's own configuration would list integrator1,
