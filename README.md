@@ -133,8 +133,12 @@ virtual ground, which is why both stay over their estimates.
 | ladder | ladder, VCM divider and tap switches, DC, 30 mismatch samples | inl_lsb, reference_current_ua |
 | flash | the flash quantizer with the ladder and its tap wiring, thresholds by preamplifier crossing and latch strobes, 30 mismatch samples | threshold_error_mv |
 | modulator | whole modulator from power-up at -0.5 V DC, 32 + 128 cycles, decoded by cancel.sv in Icarus | error_pct, power_mw, startup_cycles, output_cm_peak_v |
-| agreement | whole modulator at +0.5 V DC, 32 + 256 cycles | transistor_error_pct |
+| agreement | command: whole modulator at +0.5 V DC, 32 + 256 cycles, the block parameter decks beside it, and the model over the same cycles | transistor_error_pct, gap_pct |
 | sine | whole modulator with a 558 kHz sine at -6 dBFS, 32 + 256 cycles, DOUT filtered by sinc^5 and fitted | residual_db |
+| model_dr | command: the block parameter decks, then the model for 2^15 cycles with a -60 dBFS tone at 372 kHz, decoded by cancel.sv and measured by a Blackman-Harris FFT | dr_db |
+| logic | command: self-checking testbench of cancel.sv around the model, 4096 words with a reset in the middle, in Icarus | failures |
+| logic_reset | command: reset test in Icarus, every DOUT bit checked for x or z after reset | unknown_outputs |
+| flow | command: the kit's stock OpenROAD flow on cancel.sv, 28 ns clock, slow and fast corners with a 5 percent derate | route_violations and the setup and hold slack of each corner |
 
 The decoded mean is the Hann-weighted mean of DOUT over its window, and its
 error is given in percent of the 2 V full-scale range. A DC mean cannot see
@@ -161,6 +165,9 @@ kit's KLayout deck, LVS, and its OTA gain on the extraction.
 | `make crossings -j3` | each block's shortest bench at the three crossing corners, outside CI, into doc/crossings.rst |
 | `make demo` | the modulator bench at tt, printing its decoded mean |
 | `make sim BENCH=int1_settle CORNER=ss_hot` | one bench at one corner |
+| `make sndr-curve` | SNDR against input level from the model at tt and ss_hot, into doc/sndr_curve.csv, doc/sndr_curve.png and doc/spectrum.png |
+| `make power` | power by block at tt on transistors, into doc/power_table.rst |
+| `make flow` | the cancellation logic through the stock OpenROAD flow |
 | `make lock` | copies the locked limits into signoff/ |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check`.
@@ -168,8 +175,10 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 ## Tools
 
 The project needs ngspice (with the IHP SG13G2 models under `PDK_ROOT`), Icarus
-Verilog, Magic, Netgen and KLayout, Python 3 with NumPy (matplotlib only for
-`scripts/plots.py`, and the klayout module only for `scripts/layout_png.py`),
+Verilog, Magic, Netgen and KLayout, the stock OpenROAD flow scripts under
+`FLOW_HOME` with Yosys and OpenROAD, Python 3 with NumPy (matplotlib only for
+`scripts/plots.py` and `scripts/sndr_curve.py`, which install it into the user
+site when it is missing, and the klayout module only for `scripts/layout_png.py`),
 and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification; its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that fails stands in signoff/pending, with its reason.
