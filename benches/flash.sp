@@ -235,6 +235,10 @@ if failed eq 0
     echo "threshold_error_mv_$m = $&e"
   end
   echo "threshold_error_mv = $&worst"
+  foreach m 0 1 2 3 4 5 6
+    let t = threshold[$m]
+    echo "threshold_v_$m = $&t"
+  end
   echo "preamp_error_mv = $&preamp_mv"
   echo "latch_shift_mv = $&latch_mv"
   echo "strobes = $&strobes"

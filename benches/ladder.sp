@@ -212,6 +212,12 @@ if abs(lsb - 0.2857) < 0.01
   echo "inl_lsb = $&inl"
   echo "level_span_v = $&level_span"
   echo "reference_current_ua = $&reference_current"
+  * each level as a fraction of the reference at the ladder's pins
+  let reference = v(refp) - v(refn)
+  foreach c 0 1 2 3 4 5 6 7
+    let fraction = level[$c] / reference
+    echo "dac_level_$c = $&fraction"
+  end
 else
   echo "error: LSB of $&lsb V"
 end
