@@ -39,8 +39,8 @@ layout, the model and the logic flow was reviewed before that work (D1 to D5).
      - ``ladder`` bench, 30 mismatch samples, each held to the 0.05 LSB design
        target by the configuration's own row ``ladder_inl_design``, beside the
        locked 0.2 LSB row.
-       The model part (``model_dr`` with each sample's INL) waits for the model
-       and is in the pending list.
+       ``model_dr`` takes each sample's ladder levels from the ladder bench's
+       deck, so the DAC error term is in every dynamic-range figure.
    * - R3
      - serious
      - The CPU budget ignored samples and faults and came to 33 to 60 minutes
@@ -72,8 +72,9 @@ layout, the model and the logic flow was reviewed before that work (D1 to D5).
      - The own row ``reference_current`` holds the ladder bench's DC
        current of the ladder and VCM divider to 250 uA at every corner (see
        F2). ``modulator`` and ``agreement`` print the whole reference current
-       ``iref_ma``, switched-capacitor charge included. The model part is
-       pending with the model.
+       ``iref_ma``, switched-capacitor charge included. The model carries the
+       drop from the ladder and VCM divider's DC current and an estimate of the
+       DAC charge, so that ``model_agreement`` does not absorb it.
    * - C1
      - serious
      - A DC decoded mean cannot see stages 2 and 3. If Y2 or its cancellation
