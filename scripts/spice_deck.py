@@ -67,8 +67,9 @@ def run(deck_path, workdir, expect=()):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice not found")
 
-    # included files name the project as $ROOT, which ngspice reads from the environment
-    environment = dict(os.environ, ROOT=ROOT)
+    # Included files name the project as $ROOT, which ngspice reads from the
+    # environment. The kit's .spiceinit finds its OSDI models through $PDK.
+    environment = dict(os.environ, ROOT=ROOT, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
