@@ -239,3 +239,30 @@ Goals on bench figures
    rows, so goals on ``int1_settle.phi2_window_ns`` and the sine bench's SNDR
    could not be judged. They are rows of the project's own configuration
    instead, beside the locked ones.
+
+Model parameters that were never read
+   The model first matched parameter names in a ``case`` on a ``string``.
+   Icarus ignores such a case: vvp printed ``%cmp/u operand width mismatch``
+   for every line of the file and went on with the ideal values, so a
+   parameter file with g2 at half its value still gave 84 dB. The names are
+   now compared with ``==`` in an if chain, the model stops on an unknown or
+   missing name, and the model runner fails on any ``ERROR`` line from vvp.
+   ``tests/test_model.py`` holds the half-g2 case.
+
+OTA noise counted at the output
+   The first noise estimate added the OTA's whole integrated output noise in
+   phase 2 to each integrator's state every cycle. At ss_cold that was 183 uV
+   at the first integrator, four times its kT/C term, and the dynamic range
+   came out at 70.8 dB. Only the noise at the virtual ground when phase 2 ends
+   stays in the integrator, because the sampling capacitors carry that voltage
+   away and Ci keeps the matching charge. The parameter deck now integrates
+   the virtual ground's noise, and the runner weights it by the sum of the
+   sampling weights (0.25 at the first integrator), which gave 79.3 dB at
+   ss_cold. It is still an estimate, and it counts the phase-2 switches'
+   noise twice (in .noise and in 4kT/C).
+
+Nested includes in a command bench
+   The agreement bench composes its own deck, and the whole-modulator fixture
+   that it includes names the circuits as ``$ROOT/circuits/...``. ngspice read
+   ``$ROOT`` from the environment and stopped with "Cannot read environmental
+   variable ROOT". The deck runner now sets ``ROOT`` for ngspice.

@@ -172,7 +172,9 @@ def run_deck(name, path, wanted, header_text, netlist_text, folder):
     with open(log_path) as f:
         text = f.read()
     if run.returncode != 0:
-        raise ParameterError(f"ngspice exited with {run.returncode}")
+        errors = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+        raise ParameterError(f"ngspice exited with {run.returncode}"
+                             + (": " + "; ".join(errors[:3]) if errors else ""))
     return parse_log(text, wanted), cpu
 
 
@@ -187,6 +189,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="parameter file to write")
     args = parser.parse_args(argv)
+
+    # a file left from an earlier run must not pass for this one
+    if os.path.exists(args.out):
+        os.remove(args.out)
 
     try:
         header = open(environment("SIGNOFF_HEADER")).read()

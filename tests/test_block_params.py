@@ -109,6 +109,8 @@ class Main(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, environment,
                                                                        clear=True):
             out = os.path.join(folder, "params.txt")
+            with open(out, "w") as f:
+                f.write("vref_v 1\n")
             with mock.patch("sys.stderr"):
                 self.assertEqual(block_params.main(["--out", out]), 1)
             self.assertFalse(os.path.exists(out))

@@ -56,7 +56,7 @@ set num_threads = 1
 
 * bisection
 * Each round starts from an operating point in phase 2 with both comparators in
-* reset, strobes once and reads the 1.2 V outputs at 8 ns, about 5 ns after the
+* reset, strobes once and reads the 1.2 V outputs at 8 ns, about 6 ns after the
 * strobe. Seven rounds halve the +-40 mV bracket to 0.625 mV, and the threshold is
 * the middle of the last bracket. A bracket end that no round has moved was never
 * seen to give its decision, so the threshold may lie outside, and the search fails.

@@ -132,17 +132,19 @@ bcm4 cm4 0 v = v(vcmfb) + 10 * ((v(x4p) + v(x4n)) / 2 - v(vcm))
 rcm4 cm4 xi4.cm 1g noisy=0
 
 * Starting values near the mid-level solution take each operating point in under a
-* hundred Newton steps instead of several hundred of gmin stepping. They are the slow
-* cold corner's bias, from which every corner and mismatch sample tried converges,
-* while tt's values left ss_cold to gmin stepping. An operating point away from mid
-* level falls back to gmin stepping, so the levels are reached by DC sweeps.
+* hundred Newton steps instead of several hundred of gmin stepping. The bias is the
+* slow cold corner's, from which the other corners converge as well, while tt's values
+* left ss_cold to gmin stepping. The comparators' SR latches are set to one state,
+* since a latch left to find its own state sent some mismatch samples to gmin stepping.
+* An operating point away from mid level falls back to gmin stepping, so the levels
+* are reached by DC sweeps.
 .nodeset v(ibias)=0.96 v(vbn)=0.96 v(vbnc)=1.43 v(vbp)={vdd - 0.91} v(vbpc)={vdd - 1.47} v(vcmfb)=0.934
 + v(xi1.cm)=0.934 v(xi2.cm)=0.934 v(xi3.cm)=0.934 v(xi4.cm)=0.934 v(vcm)=1.65
 + v(x1p)=1.65 v(x1n)=1.65 v(x2p)=1.65 v(x2n)=1.65 v(x3p)=1.65 v(x3n)=1.65 v(x4p)=1.65 v(x4n)=1.65
 + v(xi1.vgp)=1.65 v(xi1.vgn)=1.65 v(xi2.vgp)=1.65 v(xi2.vgn)=1.65
 + v(xi3.vgp)=1.65 v(xi3.vgn)=1.65 v(xi4.vgp)=1.65 v(xi4.vgn)=1.65
-+ v(tap0)=1.15 v(tap1)=1.18571 v(tap2)=1.22143 v(tap3)=1.25714 v(tap4)=1.29286 v(tap5)=1.32857 v(tap6)=1.36429 v(tap7)=1.4 v(tap8)=1.43571 v(tap9)=1.47143 v(tap10)=1.50714 v(tap11)=1.54286 v(tap12)=1.57857 v(tap13)=1.61429 v(tap14)=1.65
-+ v(tap15)=1.68571 v(tap16)=1.72143 v(tap17)=1.75714 v(tap18)=1.79286 v(tap19)=1.82857 v(tap20)=1.86429 v(tap21)=1.9 v(tap22)=1.93571 v(tap23)=1.97143 v(tap24)=2.00714 v(tap25)=2.04286 v(tap26)=2.07857 v(tap27)=2.11429 v(tap28)=2.15
++ v(xc1.state)={vdd} v(xc1.stateb)=0 v(xc2.state)={vdd} v(xc2.stateb)=0 v(xf0.state)={vdd} v(xf0.stateb)=0 v(xf1.state)={vdd} v(xf1.stateb)=0 v(xf2.state)={vdd} v(xf2.stateb)=0
++ v(xf3.state)={vdd} v(xf3.stateb)=0 v(xf4.state)={vdd} v(xf4.stateb)=0 v(xf5.state)={vdd} v(xf5.stateb)=0 v(xf6.state)={vdd} v(xf6.stateb)=0
 
 .control
 set num_threads = 1
@@ -184,7 +186,7 @@ end
 * output vo, the virtual ground vg and the input at 100 kHz, so the OTA's finite
 * gain drops out. Cs + Cp, all other capacitance at the virtual ground, is taken as
 * the sum of the nominal weights times Ci, which leaves an error of Cp / Ci over the
-* loop gain, below 1e-4. The real part is kept, since the 100 Mohm servo adds a
+* loop gain, about 1e-4. The real part is kept, since the 100 Mohm servo adds a
 * quadrature term only.
 
 * run 1: ph1d with ph2, every signal input through its capacitor

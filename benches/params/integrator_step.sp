@@ -107,9 +107,10 @@ cwdn dacn 0 20f
 * operating-point servos
 * 1 Gohm from each output to the opposite virtual ground and a current into the
 * virtual grounds set the starting levels, and a CM servo at each CMFB node stands in
-* for the switched CMFB, which sets no DC level. Over the 85 ns run they move x by
-* less than 1e-5 of a step. The levels are chosen so that cycle 1 steps x1 from -0.25 V
-* to 0.25 V, x2 by -0.375 V, x3 by 0.81 V and x4 by -0.58 V, each about zero.
+* for the switched CMFB, which sets no DC level. The levels are chosen so that the
+* held phase 2 steps x1 from -0.25 V to 0.25 V, x2 by -0.375 V, x3 by 0.81 V and x4
+* by -0.58 V, each about zero. 10 Gohm would drift less, but its operating point
+* did not converge at tt.
 .param level1=-0.25 level2=0.1875 level3=-0.40625 level4=0.2890625
 rs1p x1p xi1.vgn 1g
 rs1n x1n xi1.vgp 1g
@@ -149,7 +150,7 @@ rcm4 cm4 xi4.cm 1g
 .control
 set num_threads = 1
 save v(x1p) v(x1n) v(x2p) v(x2n) v(x3p) v(x3n) v(x4p) v(x4n) v(ph2) v(clk) v(avdd)
-tran 0.2n 60n
+tran 0.2n 62n
 
 * normal window: the held phase 2's rise after the clock's fall, and the phase 2 from
 * the operating point, which falls after the clock's rise
