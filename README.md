@@ -24,6 +24,10 @@ needs no trim.
  Y1, Y2, T3[6:0] at 1.2 V --> rtl/cancel.sv --> DOUT[9:0]
 ```
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every
+result with its source and run, SNDR against level, the spectrum, start-up,
+the layout and power by block.
+
 ## Results
 
 These figures come from ngspice through `signoff run` on both configurations.
