@@ -12,7 +12,7 @@ test:
 
 # both configurations run whole, even when the first fails
 signoff:
-	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
+	@echo "Open items (signoff/pending):"; test -f signoff/pending && { grep -vE '^\s*(#|$$)' signoff/pending || echo "none"; }
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status

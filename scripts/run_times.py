@@ -1,9 +1,11 @@
 """Elapsed time of each one-thread ngspice run of the last `signoff run`.
 
 Each run has its own folder under build/signoff/CONFIG/spec/BENCH/WHERE, with
-run.sp written when the run starts and run.log closed when ngspice ends. With
-no more runs than cores, this elapsed time is the run's CPU time to within a
-few percent.
+run.sp written when the run starts and run.log closed when ngspice ends, or for a
+command bench command.log.cmd and command.log. With no more runs than cores, this
+elapsed time is the run's CPU time to within a few percent. The agreement bench
+runs its parameter decks beside its transistor run, so it holds two cores for
+about a minute and a half.
 """
 import glob
 import os
@@ -18,14 +20,15 @@ def main():
     print("|---|---|---|---|")
     for config in ("orisca", "integrator1"):
         base = os.path.join(build_root, config, "spec")
-        runs = sorted(glob.glob(os.path.join(base, "*", "*", "run.log")))
+        runs = [(log, "run.sp") for log in glob.glob(os.path.join(base, "*", "*", "run.log"))]
+        runs += [(log, "command.log.cmd") for log in glob.glob(os.path.join(base, "*", "*", "command.log"))]
         if not runs:
             sys.exit(f"run_times: no runs under {base}")
         benches = {}
-        for log in runs:
+        for log, start in sorted(runs):
             folder = os.path.dirname(log)
             bench = os.path.basename(os.path.dirname(folder))
-            seconds = os.path.getmtime(log) - os.path.getmtime(os.path.join(folder, "run.sp"))
+            seconds = os.path.getmtime(log) - os.path.getmtime(os.path.join(folder, start))
             benches.setdefault(bench, []).append(seconds)
         for bench, times in sorted(benches.items()):
             label = bench if config == "orisca" else f"{bench} ({config})"
