@@ -18,7 +18,7 @@ CYCLES = 256
 
 
 def main():
-    run_dir = spice_deck.signoff_files()["SIGNOFF_DIR"]
+    header, netlist, run_dir = spice_deck.signoff_inputs()
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     total = SKIP + CYCLES
 
@@ -32,7 +32,8 @@ def main():
     try:
         # transistors
         transistor_dir = os.path.join(run_dir, "transistor")
-        figures = spice_deck.run(os.path.join(HERE, "agreement.sp"), transistor_dir, expect=["iref_ma"])
+        figures, _ = spice_deck.run_deck("agreement", "benches/agreement.sp", ["iref_ma"],
+                                         header, netlist, transistor_dir)
         print(f"iref_ma = {figures['iref_ma']:.4f}")
         run = modulator_post.read_run(os.path.join(transistor_dir, "streams.txt"), total)
         transistor_mean, transistor_error = decode.decoded_error_pct(run["dout"], VIN, SKIP, CYCLES)
@@ -60,5 +61,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError) as error:
+    except (spice_deck.DeckError, RuntimeError, ValueError, OSError) as error:
         sys.exit(f"agreement: {error}")

@@ -14,7 +14,7 @@ TONE_HZ = 372e3
 
 
 def main():
-    run_dir = spice_deck.signoff_files()["SIGNOFF_DIR"]
+    run_dir = spice_deck.signoff_inputs()[2]
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     params = os.path.join(run_dir, "params.txt")
@@ -35,5 +35,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, OSError, subprocess.CalledProcessError) as error:
+    except (spice_deck.DeckError, RuntimeError, ValueError, OSError, subprocess.CalledProcessError) as error:
         sys.exit(f"model_dr: {error}")

@@ -3,13 +3,10 @@
 import argparse
 import math
 import os
-import re
-import resource
-import shutil
-import subprocess
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_deck import DeckError, environment, run_deck, signoff_inputs  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = 35.7e6
@@ -57,56 +54,6 @@ PARAMETERS = (
     + [f"flash_threshold_v_{m}" for m in range(7)]
     + [f"dac_level_{c}" for c in range(8)])
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-FAILURE = re.compile(r"(^|\s)error\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-
-
-class ParameterError(Exception):
-    pass
-
-
-def parse_log(text, wanted):
-    """Values of the wanted figures from an ngspice log.
-
-    Fails on any error line, and on a wanted figure that is missing, printed twice
-    with different values, or not a finite number. Lines of other names (the
-    deck's own measures) are left alone.
-    """
-    errors = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if errors:
-        raise ParameterError("ngspice reported: " + "; ".join(errors[:5]))
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise ParameterError(f"garbled value for {name}: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ParameterError(f"{name} is not finite: {line.strip()!r}")
-        if name in values and values[name] != value:
-            raise ParameterError(f"{name} printed twice, as {values[name]} and {value}")
-        values[name] = value
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise ParameterError("missing " + ", ".join(missing[:8])
-                             + (f" and {len(missing) - 8} more" if len(missing) > 8 else ""))
-    return values
-
-
-def assemble_deck(deck_text, header_text, netlist_text, root):
-    """Title line, the corner's header, the cells, then the rest of the deck."""
-    lines = deck_text.splitlines(keepends=True)
-    if not lines or lines[0].lstrip().startswith((".", "*")) or not lines[0].strip():
-        raise ParameterError("deck has no title line")
-    body = "".join(lines[1:]).replace("$ROOT", root)
-    return "".join([lines[0], header_text.rstrip("\n") + "\n",
-                    netlist_text.rstrip("\n") + "\n", body])
-
-
 def reference_v(ladder_current_a):
     """Differential reference at the DAC pins after both 10 ohm sources.
 
@@ -149,42 +96,6 @@ def parameters(figures, temp_c):
     return {name: values[name] for name in PARAMETERS}
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def run_deck(name, path, wanted, header_text, netlist_text, folder):
-    with open(os.path.join(ROOT, path)) as f:
-        deck = assemble_deck(f.read(), header_text, netlist_text, ROOT)
-    deck_path = os.path.join(folder, f"{name}.sp")
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(deck_path, "w") as f:
-        f.write(deck)
-
-    # The kit's .spiceinit finds its OSDI models through $PDK, which may name another kit here.
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    start = children_cpu_s()
-    with open(log_path, "w") as log:
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                             stdout=log, stderr=subprocess.STDOUT)
-    cpu = children_cpu_s() - start
-    with open(log_path) as f:
-        text = f.read()
-    if run.returncode != 0:
-        errors = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-        raise ParameterError(f"ngspice exited with {run.returncode}"
-                             + (": " + "; ".join(errors[:3]) if errors else ""))
-    return parse_log(text, wanted), cpu
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ParameterError(f"{name} is not set; run this inside a signoff command bench")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True, help="parameter file to write")
@@ -195,31 +106,22 @@ def main(argv=None):
         os.remove(args.out)
 
     try:
-        header = open(environment("SIGNOFF_HEADER")).read()
-        netlist = open(environment("SIGNOFF_NETLIST")).read()
+        header, netlist, run_dir = signoff_inputs()
         temp_c = float(environment("SIGNOFF_TEMP"))
-        folder = os.path.join(environment("SIGNOFF_DIR"), "params")
-        spiceinit = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice",
-                                 ".spiceinit")
-        if shutil.which("ngspice") is None:
-            raise ParameterError("ngspice not found")
-        if not os.path.isfile(spiceinit):
-            raise ParameterError(f"{spiceinit} not found")
-        os.makedirs(folder, exist_ok=True)
-        shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
+        folder = os.path.join(run_dir, "params")
 
         figures = {}
         total_cpu = 0.0
         for name, path, wanted in DECKS:
             try:
                 values, cpu = run_deck(name, path, wanted, header, netlist, folder)
-            except ParameterError as error:
-                raise ParameterError(f"{name}: {error} (log in {folder}/{name}.log)") from None
+            except DeckError as error:
+                raise DeckError(f"{name}: {error} (log in {folder}/{name}.log)") from None
             print(f"{name}: {cpu:.1f} s CPU", flush=True)
             figures.update(values)
             total_cpu += cpu
         values = parameters(figures, temp_c)
-    except (ParameterError, OSError, ValueError) as error:
+    except (DeckError, OSError, ValueError) as error:
         print(f"block_params: {error}", file=sys.stderr)
         return 1
 

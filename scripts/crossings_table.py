@@ -152,17 +152,20 @@ def signoff_error(log_path):
     return None
 
 
+def extracted_blocks(cells_path):
+    """The blocks that a run simulated from their extraction, or None without its cells.spice."""
+    if not os.path.exists(cells_path):
+        return None
+    with open(cells_path) as f:
+        return [match.group(1) for match in (re.match(r"^\* (\w+), extracted", line) for line in f)
+                if match]
+
+
 def netlist_of(run_dir, bench, corner):
     """schematic, or the blocks that the run simulated from their extraction."""
-    path = os.path.join(run_dir, "spec", bench, corner, "cells.spice")
-    if not os.path.exists(path):
+    extracted = extracted_blocks(os.path.join(run_dir, "spec", bench, corner, "cells.spice"))
+    if extracted is None:
         return "unknown"
-    extracted = []
-    with open(path) as f:
-        for line in f:
-            match = re.match(r"^\* (\w+), extracted", line)
-            if match:
-                extracted.append(match.group(1))
     if not extracted:
         return "schematic"
     return ", ".join(extracted) + " extracted"

@@ -5,6 +5,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from crossings_table import extracted_blocks  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = "power_blocks"
 FIGURE = re.compile(r"^(\w+) = (.*)$")
@@ -112,15 +115,9 @@ def read_window(lines):
 
 def netlist_of(log_path):
     """schematic, or the blocks that the run simulated from their extraction."""
-    path = os.path.join(os.path.dirname(log_path), "cells.spice")
-    if not os.path.exists(path):
+    extracted = extracted_blocks(os.path.join(os.path.dirname(log_path), "cells.spice"))
+    if extracted is None:
         return "netlists not known"
-    extracted = []
-    with open(path) as f:
-        for line in f:
-            match = re.match(r"^\* (\w+), extracted", line)
-            if match:
-                extracted.append(match.group(1))
     if not extracted:
         return "all blocks schematic"
     return ", ".join(extracted) + " extracted, the rest schematic"
