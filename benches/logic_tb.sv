@@ -109,7 +109,7 @@ module logic_tb;
     end
 
     // Sine input, changed between the model's edges. After the second reset it
-    // goes past the overload point (about -2.5 dBFS) to widen the range of words.
+    // goes past the overload point (-1.5 dBFS in the model) to widen the range of words.
     always @(negedge clk)
         vin = (cycle < RESET_CYCLE ? AMPLITUDE_V : OVERLOAD_V)
               * $sin(2.0 * 3.14159265358979 * cycle / TONE_PERIOD);

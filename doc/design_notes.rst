@@ -266,3 +266,23 @@ Nested includes in a command bench
    that it includes names the circuits as ``$ROOT/circuits/...``. ngspice read
    ``$ROOT`` from the environment and stopped with "Cannot read environmental
    variable ROOT". The deck runner now sets ``ROOT`` for ngspice.
+
+Empty pending list stopped make signoff
+   Once every row was met, signoff/pending held only comments, and the
+   ``grep`` that prints its open items found no line and returned 1, so
+   ``make signoff`` stopped before running either configuration and the first
+   clean-clone CI run failed in seconds. An empty list now prints "none".
+
+Unknown bits of a concatenation in Icarus
+   Icarus 13 returned 1 from ``$isunknown({a, b})`` with every bit known, so the
+   reset test first counted unknown outputs that were not there. The logic
+   testbenches test ``(^x) === 1'bx`` instead.
+
+Operating points of the parameter decks
+   Started cold, the parameter decks' operating points fell back to gmin
+   stepping and took several hundred Newton steps, and with 10 Gohm servos
+   the settling deck's did not converge at tt. The decks set nodesets near the
+   mid-level solution (the bias at ss_cold's values, every comparator's SR
+   latch in one state), keep the servos at 1 Gohm, and reach the other gain
+   levels by DC sweeps. The settling deck still needs about 7 s of gmin
+   stepping at every corner.
