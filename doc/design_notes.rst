@@ -274,9 +274,10 @@ Empty pending list stopped make signoff
    clean-clone CI run failed in seconds. An empty list now prints "none".
 
 Unknown bits of a concatenation in Icarus
-   Icarus 13 returned 1 from ``$isunknown({a, b})`` with every bit known, so the
-   reset test first counted unknown outputs that were not there. The logic
-   testbenches test ``(^x) === 1'bx`` instead.
+   Icarus 13 returned 1 from ``$isunknown({a, b})`` with every bit known (a
+   three-line case reproduces it), so a reset test built on it would count
+   unknown outputs that are not there. The logic testbenches test
+   ``(^x) === 1'bx`` instead.
 
 Operating points of the parameter decks
    Started cold, the parameter decks' operating points fell back to gmin
