@@ -43,6 +43,8 @@ set core_ring_width 1.0
 set core_margin 1.0
 set core_well_gap 2.0
 set core_trunk_width 0.4
+set core_rail_width 1.4
+set core_rail_room 4.0
 set core_track_width 0.8
 set core_track_gap 0.8
 set core_full_contact 8.0
@@ -91,18 +93,22 @@ proc core_bus {net x1 x2 y h} {
     lappend core_buses [list $net $x1 $x2 $y $h]
 }
 
-# Vertical Metal4 trunk with a via3 on every bus of its net that it crosses
-proc core_trunk {net x y1 y2} {
+# Vertical Metal4 trunk with a via3 on every bus of its net that it crosses.
+# A supply trunk is wider and doubled on Metal5.
+proc core_trunk {net x y1 y2 {width 0}} {
     global core_buses core_trunk_width
-    set hw [expr {$core_trunk_width / 2.0}]
+    if {$width == 0} {
+        set width $core_trunk_width
+    }
+    set hw [expr {$width / 2.0}]
     set lo 1e9
     set hi -1e9
     foreach bus $core_buses {
         lassign $bus bnet bx1 bx2 by bh
         if {$bnet ne $net || $by < $y1 || $by > $y2} continue
-        if {$x - 0.2 < $bx1 || $x + 0.2 > $bx2} continue
+        if {$x - $hw < $bx1 || $x + $hw > $bx2} continue
         set vh [expr {min($bh - 0.1, 0.6)}]
-        core_via via3 $x $by 0.2 $vh
+        core_via via3 $x $by [expr {$width - 0.2}] $vh
         set lo [expr {min($lo, $by - $bh / 2.0)}]
         set hi [expr {max($hi, $by + $bh / 2.0)}]
     }
@@ -110,6 +116,11 @@ proc core_trunk {net x y1 y2} {
         error "trunk $net at $x lands on no bus"
     }
     core_rect m4 [expr {$x - $hw}] $lo [expr {$x + $hw}] $hi
+    if {$width > $core_trunk_width} {
+        core_rect m5 [expr {$x - $hw}] $lo [expr {$x + $hw}] $hi
+        core_rect via4 [expr {$x - $hw + 0.1}] [expr {$lo + 0.1}] [expr {$x + $hw - 0.1}] [expr {$hi - 0.1}]
+    }
+    return [list $lo $hi]
 }
 
 proc core_label {net x1 y1 x2 y2 layer} {
@@ -448,7 +459,7 @@ proc draw_int1_core {} {
     global core_ng core_wf core_l core_tgate_wn core_tgate_wp core_tgate_l
     global core_seg_gap core_ring_gap core_ring_width core_margin core_well_gap core_cap_side
     global core_xl core_xr core_buses core_rows core_pin core_size core_reach
-    global core_split core_unit
+    global core_split core_unit core_rail_width core_rail_room core_rails
 
     core_check_even xm0 xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12
     if {$core_ng(xm5) % $core_unit(pcasc) != 0 || $core_ng(xm7) % $core_unit(ncasc) != 0} {
@@ -516,6 +527,7 @@ proc draw_int1_core {} {
     }
     set capx [expr {$core_cap_side / 2.0 + 0.6 + 1.0}]
     set inner [expr {max([tcl::mathfunc::max {*}$widths] + 2 * $core_ring_gap, 2 * ($capx + 13.4 - $core_ring_width))}]
+    set inner [expr {$inner + 2 * $core_rail_room}]
     set inner [expr {ceil($inner / 0.1) * 0.1}]
     set width [expr {$inner + 2 * ($core_ring_width + $core_margin)}]
     set xc [expr {$width / 2.0}]
@@ -647,9 +659,14 @@ proc draw_int1_core {} {
     foreach {net dx} $trunks {
         core_trunk $net [expr {$xc + $dx}] $ybottom $height
     }
-    foreach {net dx} {VSS 0.5 AVDD 1.3} {
-        core_trunk $net [expr {$core_xl + $dx}] $ybottom $height
-        core_trunk $net [expr {$core_xr - $dx}] $ybottom $height
+    # Supply trunks, 1.4 um of Metal4 and Metal5 each, two a rail for the
+    # OTA's 2.5 mA at 2 mA/um; the top cell takes them down to the bus
+    set core_rails {}
+    foreach {net dx} {VSS 1.0 AVDD 3.2} {
+        foreach x [list [expr {$core_xl + $dx}] [expr {$core_xr - $dx}]] {
+            lassign [core_trunk $net $x $ybottom $height $core_rail_width] lo hi
+            lappend core_rails [list $net $x $lo]
+        }
     }
 
     # Side pins on gate buses and ring strips
@@ -846,32 +863,67 @@ for {set r -2} {$r <= 2} {incr r} {
 set channel_a [expr {-2 * $cap_px + $cap_half}]
 set channel_b [expr {-$cap_px - $cap_half}]
 set track_top [expr {$cap_py + 4.0}]
-# A virtual-ground bus sits at least 4.3 um under the output bus of its
-# track, where that track's Metal5 ends. This order leaves vgn beside outn
-# as the only pair from opposite halves.
-set bus_y(VSS) -78.5
-set bus_y(outp) -82.0
-set bus_y(vgn) -86.5
-set bus_y(outn) -90.0
-set bus_y(vgp) -94.5
 
-# Track edges: Metal5 x1 x2, then TopMetal1 x1 x2
+# Switch columns' vertical lines, left half: plate nodes, virtual ground,
+# rails, then the control and reference lines
+array set switch_line {b -123.0 a -127.0 vg -131.0 VSS -135.0 AVDD -158.0}
+set i 0
+foreach net {vcm ph1 ph1b ph2 ph2b ph1d ph1db refp refn} {
+    set switch_line($net) [expr {-162.0 - 3.0 * $i}]
+    incr i
+}
+
+# Plate buses between the array and the core, mirrored about their middle
+# with VSS outside: VSS outp vgn vgp outn VSS. Every drop from the array and
+# every riser from the core crosses the buses before its own, so each net
+# crosses its twin's neighbours as often as its twin crosses its own.
+set bus_y(VSS) -78.5
+set bus_y(outp) -81.5
+set bus_y(vgn) -84.5
+set bus_y(vgp) -87.5
+set bus_y(outn) -90.5
+set bus_y(shield) -93.5
+set bus_x 60.5
+set shield_x 63.0
+
+# Output collectors above the array, shielded by VSS on both sides
+set top_y(VSS) 77.0
+set top_y(outn) 80.0
+set top_y(outp) 83.0
+set top_y(shield) 86.0
+set collector_x 56.5
+set cell_top 92.0
+
+# Virtual-ground lines leave their tracks on TopMetal1 under the array and
+# drop on Metal5 of their own, 3 um outside their output line
+set jog_y1 -76.6
+set jog_y2 -74.4
+
+# Track edges: Metal5 x1 x2, then TopMetal1 x1 x2, then the jog direction
 set track(L) [list [expr {$channel_a + 0.6}] [expr {$channel_a + 2.6}] \
-    [expr {$channel_a + 0.84}] [expr {$channel_a + 2.48}]]
+    [expr {$channel_a + 0.84}] [expr {$channel_a + 2.48}] -1]
 set track(R) [list [expr {$channel_b - 2.6}] [expr {$channel_b - 0.6}] \
-    [expr {$channel_b - 2.48}] [expr {$channel_b - 0.84}]]
+    [expr {$channel_b - 2.48}] [expr {$channel_b - 0.84}] 1]
 
 proc int1_track {s which m5net tm1net} {
-    global track_top bus_y track
-    lassign $track($which) m1 m2 t1 t2
+    global track_top bus_y top_y track jog_y1 jog_y2
+    lassign $track($which) m1 m2 t1 t2 dir
     set ym $bus_y($m5net)
     set yt $bus_y($tm1net)
-    int1_mrect $s m5 $m1 [expr {$ym - 1.0}] $m2 $track_top
+
+    # output line from its bus up through the array to its collector
+    set yc $top_y($m5net)
+    int1_mrect $s m5 $m1 [expr {$ym - 1.0}] $m2 [expr {$yc + 1.0}]
     int1_mrect $s via4 [expr {$m1 + 0.3}] [expr {$ym - 0.4}] [expr {$m2 - 0.3}] [expr {$ym + 0.4}]
-    int1_mrect $s m6 $t1 [expr {$yt - 1.0}] $t2 $track_top
-    int1_mrect $s m5 $t1 [expr {$yt - 1.0}] $t2 [expr {$yt + 3.0}]
-    int1_mrect $s via5 [expr {$t1 + 0.22}] [expr {$yt + 1.4}] [expr {$t2 - 0.22}] [expr {$yt + 2.6}]
-    int1_mrect $s via4 [expr {$t1 + 0.3}] [expr {$yt - 0.4}] [expr {$t2 - 0.3}] [expr {$yt + 0.4}]
+    int1_mrect $s via4 [expr {$m1 + 0.3}] [expr {$yc - 0.4}] [expr {$m2 - 0.3}] [expr {$yc + 0.4}]
+
+    # virtual-ground line, jogged out on TopMetal1 and down on Metal5
+    set xv [expr {$dir < 0 ? $m1 - 3.0 : $m2 + 3.0}]
+    int1_mrect $s m6 $t1 $jog_y1 $t2 $track_top
+    int1_mrect $s m6 [expr {min($t1, $xv - 1.0)}] $jog_y1 [expr {max($t2, $xv + 1.0)}] $jog_y2
+    int1_mrect $s via5 [expr {$xv - 0.6}] [expr {$jog_y1 + 0.5}] [expr {$xv + 0.6}] [expr {$jog_y2 - 0.5}]
+    int1_mrect $s m5 [expr {$xv - 1.0}] [expr {$yt - 1.0}] [expr {$xv + 1.0}] [expr {$jog_y2 + 0.3}]
+    int1_mrect $s via4 [expr {$xv - 0.7}] [expr {$yt - 0.4}] [expr {$xv + 0.7}] [expr {$yt + 0.4}]
 }
 
 int1_track 1 L outn vgp
@@ -938,7 +990,8 @@ proc int1_dummy_v {c r} {
     int1_rect m6 [expr {$x - 3.0}] [expr {$y1 + $cap_top_half - 0.2}] [expr {$x + 3.0}] [expr {$y2 - $cap_top_half + 0.2}]
 }
 
-foreach c {-2 -1 0 1} {
+# The top row's straps stop short of the channels, where the output lines pass
+foreach c {-1 0} {
     int1_dummy_h $c 2
 }
 foreach r {-2 -1 0 1} {
@@ -949,8 +1002,9 @@ int1_dummy_h 0 0
 int1_dummy_h -1 -2
 int1_dummy_h 0 -2
 
-# Dummy plates tied to VSS under the bottom row
+# Dummy plates tied to VSS under the bottom row and over the top row
 set ybottom [expr {-2 * $cap_py - $cap_half}]
+set ytop [expr {2 * $cap_py + $cap_half}]
 foreach c {-2 -1 0 1 2} {
     set x [expr {$c * $cap_px}]
     int1_rect m6 [expr {$x - 3.0}] [expr {$ybottom + 1.0}] [expr {$x + 3.0}] [expr {$ybottom - 4.0}]
@@ -958,48 +1012,108 @@ foreach c {-2 -1 0 1 2} {
     int1_rect via5 [expr {$x - 0.6}] [expr {$ybottom - 3.4}] [expr {$x + 0.6}] [expr {$ybottom - 2.2}]
     int1_rect m4 [expr {$x - 1.0}] [expr {$bus_y(VSS) - 1.0}] [expr {$x + 1.0}] [expr {$bus_y(VSS) + 1.0}]
     int1_drop $x $bus_y(VSS)
-}
-int1_rect m3 -101.0 [expr {$bus_y(VSS) - 1.5}] 101.0 [expr {$bus_y(VSS) + 1.5}]
 
-# Plate buses above the core
+    int1_rect m6 [expr {$x - 3.0}] [expr {$ytop - 1.0}] [expr {$x + 3.0}] [expr {$ytop + 2.0}]
+    int1_rect m5 [expr {$x - 3.0}] [expr {$ytop - 0.1}] [expr {$x + 3.0}] [expr {$top_y(VSS) + 0.6}]
+    int1_rect via5 [expr {$x - 0.6}] [expr {$ytop + 0.2}] [expr {$x + 0.6}] [expr {$ytop + 1.4}]
+    int1_rect via4 [expr {$x - 0.8}] [expr {$top_y(VSS) - 0.4}] [expr {$x + 0.8}] [expr {$top_y(VSS) + 0.4}]
+}
+set reach [expr {1.0 - $switch_line(VSS)}]
+int1_rect m3 -$reach [expr {$bus_y(VSS) - 1.5}] $reach [expr {$bus_y(VSS) + 1.5}]
+
+# Outer dummies beside the Cs units, tied to VSS under the array
+foreach c {-3 3} {
+    set x [expr {$c * $cap_px}]
+    set ylow [expr {-$cap_half}]
+    int1_place xcouter[expr {$c < 0 ? "l" : "r"}] $cap_unit $x 0
+    int1_rect m6 [expr {$x - 3.0}] [expr {$ylow + 1.0}] [expr {$x + 3.0}] [expr {$ylow - 4.0}]
+    int1_rect m5 [expr {$x - 3.0}] [expr {$ylow + 0.1}] [expr {$x + 3.0}] [expr {$bus_y(VSS) - 1.0}]
+    int1_rect via5 [expr {$x - 0.6}] [expr {$ylow - 3.4}] [expr {$x + 0.6}] [expr {$ylow - 2.2}]
+    int1_rect m4 [expr {$x - 1.0}] [expr {$bus_y(VSS) - 1.0}] [expr {$x + 1.0}] [expr {$bus_y(VSS) + 1.0}]
+    int1_drop $x $bus_y(VSS)
+}
+
+# Shields of the plate buses, joined on Metal5 outside the buses
+foreach y [list $bus_y(VSS) $bus_y(shield)] {
+    int1_rect m4 -$shield_x [expr {$y - 0.6}] $shield_x [expr {$y + 0.6}]
+}
+foreach x [list [expr {-$shield_x + 1.0}] [expr {$shield_x - 1.0}]] {
+    int1_rect m5 [expr {$x - 0.7}] [expr {$bus_y(shield) - 0.6}] [expr {$x + 0.7}] [expr {$bus_y(VSS) + 0.6}]
+    foreach y [list $bus_y(VSS) $bus_y(shield)] {
+        int1_rect via4 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+    }
+    int1_rect via3 [expr {$x - 0.5}] [expr {$bus_y(VSS) - 0.4}] [expr {$x + 0.5}] [expr {$bus_y(VSS) + 0.4}]
+}
+
+# Plate buses above the core, every one over the same span, the virtual
+# grounds on to their switch lines
 foreach net {outp outn vgn vgp} {
     lassign [int1_pin $net] px py
     set layer [int1_pin_layer $net]
     set y $bus_y($net)
-    set h 0.6
-    set inner [expr {[lindex $track(R) 0] - 0.1}]
-    set outer [expr {-[lindex $track(L) 0] + 0.1}]
-    switch $net {
-        outp {set xa $inner ; set xb $outer}
-        outn {set xa [expr {-$outer}] ; set xb [expr {-$inner}]}
-        vgn {set xa -96.5 ; set xb $outer}
-        vgp {set xa [expr {-$outer}] ; set xb 96.5}
-    }
-    set xa [expr {min($xa, $px - 0.4)}]
-    set xb [expr {max($xb, $px + 0.4)}]
-    int1_rect m4 $xa [expr {$y - $h}] $xb [expr {$y + $h}]
+    set reach [expr {0.5 - $switch_line(vg)}]
+    set xa [expr {$net eq "vgn" ? -$reach : -$bus_x}]
+    set xb [expr {$net eq "vgp" ? $reach : $bus_x}]
+    int1_rect m4 $xa [expr {$y - 0.6}] $xb [expr {$y + 0.6}]
     int1_rect m3 [expr {$px - 0.3}] $py [expr {$px + 0.3}] [expr {$y + 0.4}]
     int1_rect via3 [expr {$px - 0.3}] [expr {$y - 0.4}] [expr {$px + 0.3}] [expr {$y + 0.4}]
     if {$layer eq "m4"} {
         int1_rect via3 [expr {$px - 0.3}] [expr {$py - 0.3}] [expr {$px + 0.3}] [expr {$py + 0.3}]
     }
-    set yl [expr {$bus_y(vgp) - 2.0}]
+}
+foreach net {vgn vgp} {
+    lassign [int1_pin $net] px py
+    set yl [expr {$bus_y(shield) - 2.0}]
     int1_label $net m3 [expr {$px - 0.3}] [expr {$yl - 0.5}] [expr {$px + 0.3}] [expr {$yl + 0.5}]
+}
+
+# Output collectors over the array, between VSS shields, and the output
+# pair at the top edge, which faces the second integrator
+foreach net {VSS shield} {
+    int1_rect m4 [expr {-$collector_x - 4.5}] [expr {$top_y($net) - 0.6}] [expr {$collector_x + 4.5}] [expr {$top_y($net) + 0.6}]
+}
+foreach net {outp outn} {
+    int1_rect m4 -$collector_x [expr {$top_y($net) - 0.6}] $collector_x [expr {$top_y($net) + 0.6}]
+}
+foreach x [list [expr {-$collector_x - 3.0}] [expr {$collector_x + 3.0}]] {
+    int1_rect m5 [expr {$x - 0.7}] [expr {$top_y(VSS) - 0.6}] [expr {$x + 0.7}] [expr {$top_y(shield) + 0.6}]
+    foreach net {VSS shield} {
+        int1_rect via4 [expr {$x - 0.5}] [expr {$top_y($net) - 0.4}] [expr {$x + 0.5}] [expr {$top_y($net) + 0.4}]
+    }
+}
+foreach {net x} {outp -2.0 outn 2.0} {
+    int1_rect m5 [expr {$x - 1.0}] [expr {$top_y($net) - 0.6}] [expr {$x + 1.0}] $cell_top
+    int1_rect via4 [expr {$x - 0.7}] [expr {$top_y($net) - 0.4}] [expr {$x + 0.7}] [expr {$top_y($net) + 0.4}]
+    int1_label $net m5 [expr {$x - 1.0}] [expr {$cell_top - 1.0}] [expr {$x + 1.0}] $cell_top
+}
+foreach x {-6.0 6.0} {
+    int1_rect m5 [expr {$x - 1.0}] [expr {$top_y(shield) - 0.6}] [expr {$x + 1.0}] $cell_top
+    int1_rect via4 [expr {$x - 0.7}] [expr {$top_y(shield) - 0.4}] [expr {$x + 0.7}] [expr {$top_y(shield) + 0.4}]
 }
 
 # Global bus under the core
 set global_nets {VSS AVDD vcm ph1 ph1b ph2 ph2b ph1d ph1db refp refn}
-set global_x 156.0
+set global_x 191.0
 set i 0
 foreach net $global_nets {
     set gy($net) [expr {$core_y0 - 8.0 - 4.0 * $i}]
-    int1_rect m5 -$global_x [expr {$gy($net) - 1.0}] $global_x [expr {$gy($net) + 1.0}]
+    set h [expr {$net in {VSS AVDD} ? 1.5 : 1.0}]
+    int1_rect m5 -$global_x [expr {$gy($net) - $h}] $global_x [expr {$gy($net) + $h}]
     box values [expr {-$global_x}]um [expr {$gy($net) - 1.0}]um [expr {-$global_x + 2.0}]um [expr {$gy($net) + 1.0}]um
     label $net c m5
     select area label
     port make
     select clear
     incr i
+}
+
+# Supply trunks of the core down to their bus lines, on Metal4 under the
+# other lines, each with a via array for 1.25 mA at 0.4 mA a via
+foreach rail $core_rails {
+    lassign $rail net x lo
+    set x [expr {$core_x0 + $x}]
+    int1_rect m4 [expr {$x - 0.7}] [expr {$gy($net) - 1.4}] [expr {$x + 0.7}] [expr {$core_y0 + $lo + 1.0}]
+    int1_rect via4 [expr {$x - 0.6}] [expr {$gy($net) - 1.3}] [expr {$x + 0.6}] [expr {$gy($net) + 1.3}]
 }
 
 # Delayed phase 2 is a port of the schematic that nothing inside uses
@@ -1013,7 +1127,7 @@ int1_label ph2db m5 [expr {-$global_x + 8.0}] [expr {$y - 1.0}] [expr {-$global_
 set jog(left) 0
 set jog(right) 0
 foreach name [lsort [array names core_pin]] {
-    if {[string match *,layer $name] || $name in {outp outn vgn vgp}} continue
+    if {[string match *,layer $name] || $name in {outp outn vgn vgp VSS AVDD}} continue
     lassign [int1_pin $name] px py
     set layer [int1_pin_layer $name]
     if {$name ni $global_nets} {
@@ -1046,20 +1160,14 @@ foreach name [lsort [array names core_pin]] {
 # right: tgate rows of PMOS beside NMOS on common Metal3 straps, Metal4
 # lines beside them, Metal1 rails for the well and substrate ties.
 proc int1_switches {s a b vg in yu yd} {
-    global gy bus_y
-    set xn -106.0
-    set xp -116.0
-    set line($b) -88.0
-    set line($a) -92.0
-    set line($vg) -96.0
-    set line(VSS) -100.0
-    set line(AVDD) -123.0
-    set i 0
-    foreach net {vcm ph1 ph1b ph2 ph2b ph1d ph1db refp refn} {
-        set line($net) [expr {-127.0 - 3.0 * $i}]
-        incr i
-    }
-    set xlabel -160.0
+    global gy bus_y switch_line cap_px cap_half cap_top_half
+    set xn -141.0
+    set xp -151.0
+    array set line [array get switch_line]
+    set line($b) $line(b)
+    set line($a) $line(a)
+    set line($vg) $line(vg)
+    set xlabel -195.0
     set x2 [expr {$s * $xn}]
     set x1 [expr {$s * $xp}]
     set side [expr {$s > 0 ? "p" : "n"}]
@@ -1136,19 +1244,28 @@ proc int1_switches {s a b vg in yu yd} {
     int1_mrect $s m1 [expr {$xn + 1.245 + 0.43}] [expr {$y - 0.5}] $line(VSS) [expr {$y + 0.5}]
     int1_mrect $s m1 [expr {$xp - 3.32 - 0.43}] [expr {$y - 0.5}] $line(AVDD) [expr {$y + 0.5}]
 
-    # Plate nodes from the Cs unit
-    int1_mrect $s m5 [expr {$line($a) - 1.0}] -9.0 -83.4 -3.0
-    int1_mrect $s via4 [expr {$line($a) - 0.8}] -8.6 [expr {$line($a) + 0.8}] -3.4
-    int1_mrect $s m6 [expr {$line($b) - 1.5}] 3.0 -82.6 9.0
-    int1_mrect $s m5 [expr {$line($b) - 1.5}] 3.0 [expr {$line($b) + 1.5}] 9.0
-    int1_mrect $s via5 [expr {$line($b) - 0.6}] 6.6 [expr {$line($b) + 0.6}] 7.8
-    int1_mrect $s via4 [expr {$line($b) - 0.8}] 3.4 [expr {$line($b) + 0.8}] 5.6
+    # Plate nodes of the Cs unit, over the outer dummy and down the gap
+    # between the two: the bottom plate on Metal5, the top plate on TopMetal1
+    set edge [expr {-2 * $cap_px - $cap_half}]
+    set gap [expr {-3 * $cap_px + $cap_half}]
+    set xa [expr {$gap + 0.8}]
+    set xb [expr {$edge + $cap_top_half - $cap_half - 3.0}]
+    int1_mrect $s m5 [expr {$line($a) - 1.0}] 23.0 [expr {$xa + 1.6}] 25.0
+    int1_mrect $s via4 [expr {$line($a) - 0.8}] 23.4 [expr {$line($a) + 0.8}] 24.6
+    int1_mrect $s m5 $xa -9.0 [expr {$xa + 1.6}] 25.0
+    int1_mrect $s m5 $xa -9.0 [expr {$edge + 0.1}] -3.0
+    int1_mrect $s m6 [expr {$line($b) - 1.5}] 18.0 [expr {$xb + 1.64}] 21.0
+    int1_mrect $s m6 $xb 3.0 [expr {$xb + 1.64}] 21.0
+    int1_mrect $s m6 $xb 3.0 [expr {$edge + $cap_half - $cap_top_half + 0.9}] 9.0
+    int1_mrect $s m5 [expr {$line($b) - 1.5}] 18.0 [expr {$line($b) + 1.5}] 21.0
+    int1_mrect $s via5 [expr {$line($b) - 0.6}] 18.9 [expr {$line($b) + 0.6}] 20.1
+    int1_mrect $s via4 [expr {$line($b) - 0.8}] 18.4 [expr {$line($b) + 0.8}] 19.4
 
     # Metal4 lines
-    int1_mrect $s m4 [expr {$line($b) - 0.5}] [expr {$row_ph2 + 1.5}] [expr {$line($b) + 0.5}] 9.0
-    int1_mrect $s m4 [expr {$line($b) - 1.0}] 3.0 [expr {$line($b) + 1.0}] 6.0
-    int1_mrect $s m4 [expr {$line($a) - 0.5}] -9.0 [expr {$line($a) + 0.5}] [expr {$row_in + 3.5}]
-    int1_mrect $s m4 [expr {$line($a) - 1.0}] -9.0 [expr {$line($a) + 1.0}] -3.0
+    int1_mrect $s m4 [expr {$line($b) - 0.5}] [expr {$row_ph2 + 1.5}] [expr {$line($b) + 0.5}] 21.0
+    int1_mrect $s m4 [expr {$line($b) - 1.0}] 18.0 [expr {$line($b) + 1.0}] 21.0
+    int1_mrect $s m4 [expr {$line($a) - 0.5}] [expr {$row_dac + 1.5}] [expr {$line($a) + 0.5}] [expr {$row_in + 3.5}]
+    int1_mrect $s m4 [expr {$line($a) - 1.0}] 23.0 [expr {$line($a) + 1.0}] 25.0
     int1_mrect $s m4 [expr {$line($vg) - 0.5}] [expr {$bus_y($vg) - 0.6}] [expr {$line($vg) + 0.5}] [expr {$row_ph2 - 1.9}]
     foreach {net top} [list vcm [expr {$row_ph1 - 1.9}] ph1 [expr {$row_ph1 + 6.62}] \
             ph1b [expr {$row_ph1 + 12.62}] ph2 [expr {$row_ph2 + 6.62}] ph2b [expr {$row_ph2 + 12.62}] \
@@ -1169,7 +1286,7 @@ proc int1_switches {s a b vg in yu yd} {
         int1_mrect $s m4 [expr {$x - 1.0}] [expr {$gy($net) - 1.0}] [expr {$x + 1.0}] [expr {$rail_bottom + 2.0}]
         int1_mrect $s via4 [expr {$x - 0.8}] [expr {$gy($net) - 0.8}] [expr {$x + 0.8}] [expr {$gy($net) + 0.8}]
     }
-    int1_mrect $s via3 -100.8 [expr {$bus_y(VSS) - 1.0}] -99.2 [expr {$bus_y(VSS) + 1.0}]
+    int1_mrect $s via3 [expr {$line(VSS) - 0.8}] [expr {$bus_y(VSS) - 1.0}] [expr {$line(VSS) + 0.8}] [expr {$bus_y(VSS) + 1.0}]
 }
 
 int1_switches 1 ap bp vgn inp ypu ypd
