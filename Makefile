@@ -2,8 +2,9 @@
 CONFIG := signoff/orisca.toml
 CONFIGS := signoff/orisca.toml signoff/integrator1.toml
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: check test signoff demo lock sim clean results layout
+.PHONY: check test signoff demo lock sim clean results layout sequencing
 
 check: test layout signoff
 
@@ -18,20 +19,36 @@ signoff:
 	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=int1_settle CORNER=ss_hot
+# SAMPLES sets the mismatch samples of a sampled row (0 leaves them out), and
+# CORES how many runs go at once, so that 30 samples do not start together.
 BENCH ?= modulator
 CORNER ?= tt
-sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+SAMPLES ?=
+CORES ?= 2
+sim: layout
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(CORES) $(if $(SAMPLES),--samples $(SAMPLES))
 
-demo:
-	signoff sim $(CONFIG) modulator --corner tt
-	@grep -h "decoded_mean_v\|error_pct\|startup_cycles" build/signoff/orisca.sim.modulator/spec/modulator/tt/post.log
+# the whole modulator on transistors at tt, from a clean clone
+DEMO_RUN := build/demo
+demo: layout
+	@echo "demo: the whole modulator on transistors at tt, power-up and 160 clock cycles at -0.5 V DC,"
+	@echo "      then cancel.sv in Icarus; about 25 minutes on one core"
+	signoff sim $(CONFIG) modulator --corner tt --out $(DEMO_RUN)
+	@grep -h "decoded_mean_v\|error_pct\|startup_cycles" $(DEMO_RUN)/spec/modulator/tt/post.log
 
 # first integrator's GDS, drawn by the Magic script into build/layout
 layout:
 	mkdir -p build/layout && rm -f build/layout/integrator1.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/integrator1.tcl </dev/null
 	test -s build/layout/integrator1.gds
+
+# picture of the drawn first integrator for the README and datasheet
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+.PHONY: layout-png
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/integrator1.gds doc/integrator1_layout.png --width 900 \
+	    --block "capacitor array=cap_cmim*" --block "OTA and CMFB=int1_core" \
+	    --block "switches, P half=sg13_hv_*@left" --block "switches, N half=sg13_hv_*@right"
 
 # the limits are the locked copy; only this target reads outside the project
 lock:
@@ -91,3 +108,8 @@ power:
 	rm -rf $(POWER_RUN)
 	signoff sim benches/power.toml power_blocks --corner tt --out $(POWER_RUN)
 	$(PYTHON) scripts/power_table.py $(POWER_RUN) --out doc/power_table.rst
+
+# pins held at full value while AVDD ramps, outside CI; the peaks go into the datasheet
+SEQUENCING_RUN := build/sequencing
+sequencing: layout
+	signoff sim benches/sequencing.toml sequencing --corner tt --out $(SEQUENCING_RUN)

@@ -142,6 +142,82 @@ cap wcs), ss_cold (ss, 2.97 V, 0 C, wcs) and ff_cold (ff, 3.63 V, 0 C, bcs).
 Each block's shortest bench was also run at three crossings of these ranges,
 recorded in doc/crossings.rst.
 
+Absolute maximum ratings
+------------------------
+
+Stress beyond these values can damage the block. They are design limits taken
+from the kit, not results of a stress test. The sg13_hv devices have a thick
+oxide for a 3.3 V supply (SG13G2 Process Specification, section 1), and their
+drain breakdown is at least 5.2 V for the NMOS and 5.3 V for the PMOS
+(sections 2.4 and 2.5). The cancellation logic uses the kit's 1.2 V cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Minimum
+     - Maximum
+   * - AVDD to VSS
+     - -0.3 V
+     - 3.63 V
+   * - DVDD to VSS
+     - -0.3 V
+     - 1.32 V
+   * - REFP, REFN, INP, INN, IBIAS, CLK
+     - VSS - 0.3 V
+     - AVDD + 0.3 V
+   * - Current into any of these pins
+     - 
+     - 1 mA
+   * - Temperature, operating
+     - 0 C
+     - 85 C
+
+Power sequencing
+----------------
+
+REFP, REFN, INP, INN and IBIAS must stay below AVDD + 0.3 V, also while the
+supplies come up. Each of these pins reaches the source or drain of a PMOS
+switch or mirror, whose n-well sits on AVDD, so a pin held above an AVDD that
+is still low forward-biases that junction and drives its source into the
+AVDD net. The simplest way to meet the rule is to derive the reference, the
+input common mode and the bias current from AVDD, as the benches do.
+
+The sequencing bench (``make sequencing``, benches/sequencing.sp) breaks the
+rule on purpose: it holds every pin at its full value through its source
+impedance while AVDD and DVDD ramp from 0 in 100 ns, and prints the peak
+current through each source. The figures come from a run at tt on 2026-12-23
+with every block as a schematic (the first integrator's schematic in place of
+its extraction, since the pins see its switches' junctions, which the
+schematic carries).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Pin, held at
+     - Peak current
+     - Source impedance
+   * - REFP, 2.15 V
+     - 57.9 mA
+     - 10 ohm
+   * - REFN, 1.15 V
+     - 5.9 mA
+     - 10 ohm
+   * - INP, 2.15 V
+     - 10.1 mA
+     - 50 ohm
+   * - INN, 1.15 V
+     - 2.2 mA
+     - 50 ohm
+
+The peaks flow at the start of the ramp, when AVDD is near 0, and far exceed
+the 1 mA rating. IBIAS, fed by a 20 uA source on its own 3.3 V supply, rises to
+that supply while AVDD is 0, since the bias input has no path to VSS until the
+bias block is powered. Once AVDD is up the reference current settles to its
+normal 0.17 mA.
+
 Results
 -------
 

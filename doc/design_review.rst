@@ -10,6 +10,15 @@ The first circuit was then reviewed as built (F1 to F4), from its netlists,
 benches and the first integrator's step at ss_hot, and the plan for the
 layout, the model and the logic flow was reviewed before that work (D1 to D5).
 
+The signed-off design was reviewed again as built (G1 to G11). Besides reading
+the circuits, the layout script, the extraction, the model and its decks, that
+review ran a model of the cascade written apart from ours on our parameter
+files, the first OTA's operating points and .noise, an edge-of-swing step and
+a reference-first power-up of the extracted first integrator, and the
+README's commands on a clean clone. The plan for redesigning and drawing stage
+one and for the modes was then reviewed by hand (E1 to E8). E4 is taken up
+with the comparator's drawing and the modes, and E8 with the modes.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 38 30 26
@@ -196,3 +205,167 @@ layout, the model and the logic flow was reviewed before that work (D1 to D5).
        3 pF against 4 pF, and its entry rebuilds the GDS with ``make layout``.
      - The layout fault in the first integrator's configuration, failing
        ``lvs``.
+   * - G1
+     - serious
+     - The phase-margin rows never saw the drawn block. ``loop_gain`` draws
+       the first integrator's phase-2 network by hand with the 30 and 50 fF
+       wire estimates, while the README gave its source as the extraction.
+       Adding the extracted capacitances by hand moved the margin from 77.15
+       to 77.28 deg at ff_cold, so the loop itself was stable.
+     - The Source column says what ``loop_gain`` simulates. The first
+       integrator gets its own phase-margin bench on its extraction.
+     - ``int1_loop`` and the own row ``int1_phase_margin`` at every corner.
+   * - G2
+     - serious
+     - Noise, not quantization, sets the dynamic range. The first integrator's
+       noise was 2.8 times its kT/C against 1.5 planned, because ota12's PMOS
+       sources at gm/Id about 7 and its NMOS sinks added about 2.8 times the
+       input pair's noise, and the second integrator's noise, as large as the
+       quantization noise, was not in the plan. DR was 77.8 dB at ss_hot
+       sample 2.
+     - The first OTA redesigned for noise within its headroom, and the second
+       integrator's capacitors doubled on one 0.5 pF unit. Target: 79 dB at
+       every corner and sample.
+     - ``model_dr`` and the own row ``dynamic_range_margin``, five samples at
+       the four corners.
+   * - G3
+     - serious
+     - With REFP held at 2.15 V while AVDD ramps from 0, REFP sourced 52 mA
+       into the wells of the first integrator's PMOS switches. The datasheet
+       gave no sequencing rule or absolute maximum ratings.
+     - Absolute maximum ratings and the rule that REFP, REFN, INP, INN and
+       IBIAS stay below AVDD + 0.3 V in the datasheet.
+     - ``make sequencing`` (benches/sequencing.sp), which holds the pins at
+       full value while AVDD ramps and prints the peak current of each. Its
+       figures are in the datasheet; it is not a row.
+   * - G4
+     - serious
+     - The first integrator's outputs were interior pins between the array
+       and the OTA, boxed in by the virtual-ground buses, so x1 could not
+       reach the second integrator without crossing vgp or vgn. The bus stack
+       was not mirrored (vgp 44.3 against vgn 40.6 fF to VSS, outn to vgn
+       3.6 against outp to vgp 0.4 fF).
+     - Redrawn: the outputs run up through the array to collectors between
+       VSS shields and leave as a pair at the top edge; the plate buses are
+       stacked VSS, outp, vgn, vgp, outn, VSS, every drop and riser crossing
+       the same buses as its twin's.
+     - The capacitance table in the README, from the C-only extraction of
+       the CI run, with each pair within 5 percent of its twin.
+   * - G5
+     - serious
+     - About 2 mA a rail ran on two 0.4 um Metal4 trunks, a 1.0 um Metal3 pin
+       strip and single vias, about 2 to 2.5 mA/um, over the 2 mA/um that the
+       process specification allows the thin metals.
+     - Two supply trunks a rail of 1.4 um Metal4 and Metal5 in parallel,
+       joined by via arrays, taken straight down to the supply bus lines,
+       which are 3 um wide. The limits are those of the SG13G2 Process
+       Specification, section 2.15, Maximum Current Densities.
+     - The layout script's rail sizes and DRC of the drawn block.
+   * - G6
+     - minor
+     - ``int1_settle`` stepped only from -0.25 to +0.25 V. From +0.46 to
+       +0.96 V the extracted block took 9.55 ns at ss_hot against 9.00 ns.
+     - ``settle_ns`` is the worse of a mid-scale step and a step that ends
+       near +1 V.
+     - ``int1_settle`` at every corner.
+   * - G7
+     - minor
+     - Cs1's units sat in the outer columns with no outer dummy, and within a
+       half the Cs and Ci centroids were 87.5 um apart, while the README
+       called the array common centroid.
+     - An outer dummy unit beside each Cs1 unit. The README and datasheet
+       describe the centroids as drawn.
+     - LVS and DRC of the drawn block.
+   * - G8
+     - minor
+     - Magic extracts every finger as its own device, so the first
+       integrator's 40 devices became 354 and an ``int1_settle`` run took 242 s
+       against 102 s with the fingers merged, which moved ``settle_ns`` from
+       6.32 to 6.55 ns for a reason not then found.
+     - CPU held to 180 minutes before and after each block is drawn. A merged
+       extraction only once every figure of the block's benches agrees with
+       Magic's netlist within 1 percent.
+     - The README's run-time table, from the clean-clone CI run.
+   * - G9
+     - minor
+     - On a clean clone ``make demo`` stopped at once for want of the GDS, and
+       once built it ran 16 minutes with no word of its length. ``make test``
+       was in no document, ``make sim`` started every sample of a sampled
+       bench at once, and the README said that plots.py installs matplotlib.
+     - ``make demo`` builds the layout and says how long it takes first; a
+       quick start in the README with the demo and the tests; ``make sim``
+       takes SAMPLES and CORES; the README says what plots.py needs.
+     - ``make demo`` on a clean clone.
+   * - G10
+     - note
+     - DR is referred to full scale, as in the reference design. Referred to
+       the peak of the SNDR curve it is about 76.5 dB at tt.
+     - The datasheet gives both.
+     - ``make sndr-curve``.
+   * - G11
+     - note
+     - The noise estimate counted the phase-2 switch noise twice (about
+       0.3 dB pessimistic) and left out the noise below 100 kHz, flicker
+       about 2e-10 V^2 (about 0.15 dB optimistic).
+     - The switch noise is counted once, .noise is integrated from the band's
+       lower edge, and the in-band flicker is added in band.
+     - ``model_dr``'s parameter decks, which print each integrator's noise.
+   * - E1
+     - serious
+     - Every OTA takes its bias lines from one block at densities that ota34
+       shares and the vcmfb replica copies. Moving ota12's sources to a lower
+       gm/Id with vbp unchanged starves them; moving vbp overdrives ota34.
+     - The bias block changes with the OTA.
+     - ``loop_gain``, ``int1_gain``, ``int1_settle`` and the modulator bench at
+       every corner after the change.
+   * - E2
+     - serious
+     - The noise target rested on the double count, and 1.8 times kT/C at face
+       value needs PMOS sources near gm/Id 3, which the 0.77 V left at the top
+       of the swing at 2.97 V does not allow.
+     - Noise counted once first; then the OTA's own term cut where there is
+       headroom, in the sinks and the input pair's gm.
+     - The parameter decks' noise figures at every corner, and
+       ``dynamic_range_margin``.
+   * - E3
+     - serious
+     - The model-moving fault sat in integrator2, which is to be drawn, and the
+       layout fault's patch would not apply to a redrawn first integrator.
+     - The model-moving slip moves into integrator3, which stays schematic,
+       confirmed on the ideal model first; the layout fault is written again
+       against the redrawn script.
+     - The two fault entries.
+   * - E4
+     - serious
+     - Power-down cannot reach 10 uA without changes to the comparator (its
+       resistor-biased preamplifiers and its SR latch), the bias block's
+       IBIAS path, and the ladder and VCM divider.
+     - Taken up with the comparator's drawing and the modes.
+     - Not built yet.
+   * - E5
+     - serious
+     - CPU was already near its budget (187 CPU minutes at db50a2d), and the
+       next drawn blocks, the edge step and the modes would add to it.
+     - A merged extraction qualified on the first integrator before more is
+       drawn, and mode rows on short benches.
+     - The README's run-time table from the clean-clone CI run.
+   * - E6
+     - minor
+     - Doubling the second integrator's capacitors needs top-plate switches
+       about 1.5 times wider, which loads the phases and the Y1 DAC drivers.
+     - phi2d within 0.5 ns of phi2 and a 12 ns phase 2 rechecked.
+     - ``int1_settle``'s ``phi2_window_ns`` (own row ``phase2_window``).
+   * - E7
+     - minor
+     - The cancellation match g1 g2 g3 = g3''/2 also rests on the third
+       integrator's tuned plates, the second integrator's CMFB capacitors do
+       not double, and block_params.py kept its own capacitor tables.
+     - Integrator3 on one unit capacitor too; the tables follow the circuit.
+     - ``model_dr``'s parameter figures.
+   * - E8
+     - minor
+     - Quarter-rate power comes to 8.9 to 10.8 mW, since about 1.6 mW does
+       not scale, and the bias block's reference leg at full current loses
+       saturation at a quarter.
+     - Taken up with the modes.
+     - Not built yet.

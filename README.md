@@ -74,6 +74,18 @@ The worst value of each row over its corners and samples, from the CI run of .ci
 | ota1_dc_gain (integrator1) | >= 60 dB | 65.18 | ss_hot | integrator1 extracted, the rest schematic | signoff run at 2092e94 |
 <!-- end of results -->
 
+## Quick start
+
+On a machine with the tools below, two commands show the design working.
+
+| Command | What it does | Time |
+|---|---|---|
+| `make test` | the unit tests of the scripts: FFT and dynamic range, decoding, the block-parameter runner, the model, net capacitance, finger merging and the deck runner | about 10 s |
+| `make demo` | builds the first integrator's layout, then runs the whole modulator on transistors at tt from power-up for 160 clock cycles at -0.5 V DC and decodes it with cancel.sv; prints the decoded mean, its error and the start-up cycles | about 25 min on one core |
+
+`make demo` says how long it takes before it starts, and leaves its logs in
+build/demo. `make check` runs everything that CI runs (see Run time).
+
 ## Blocks
 
 | File | Block |
@@ -197,8 +209,10 @@ kit's KLayout deck, LVS, and its OTA gain on the extraction.
 | `make check` | the unit tests, the layout, and `signoff run` on both configurations, as CI runs them |
 | `make layout` | builds build/layout/integrator1.gds from layout/integrator1.tcl in Magic |
 | `make crossings -j3` | each block's shortest bench at the three crossing corners, outside CI, into doc/crossings.rst |
-| `make demo` | the modulator bench at tt, printing its decoded mean |
-| `make sim BENCH=int1_settle CORNER=ss_hot` | one bench at one corner |
+| `make test` | the unit tests of the scripts |
+| `make demo` | the layout, then the modulator bench at tt, printing its decoded mean |
+| `make sim BENCH=int1_settle CORNER=ss_hot` | one bench at one corner; `SAMPLES=N` sets the samples of a sampled row (0 leaves them out) and `CORES=N` how many runs go at once (default 2) |
+| `make sequencing` | the modulator with REFP, REFN, INP, INN and IBIAS held at full value while AVDD ramps, printing each pin's peak current (outside CI) |
 | `make sndr-curve` | SNDR against input level from the model at tt and ss_hot, into doc/sndr_curve.csv, doc/sndr_curve.png and doc/spectrum.png |
 | `make power` | power by block at tt on transistors, into doc/power_table.rst |
 | `make flow` | the cancellation logic through the stock OpenROAD flow |
@@ -211,8 +225,10 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 The project needs ngspice (with the IHP SG13G2 models under `PDK_ROOT`), Icarus
 Verilog, Magic, Netgen and KLayout, the stock OpenROAD flow scripts under
 `FLOW_HOME` with Yosys and OpenROAD, Python 3 with NumPy (matplotlib only for
-`scripts/plots.py` and `scripts/sndr_curve.py`, which install it into the user
-site when it is missing, and the klayout module only for `scripts/layout_png.py`),
+`scripts/plots.py` and `scripts/sndr_curve.py`: sndr_curve.py installs it into
+the user site when it is missing, while plots.py needs it installed first with
+`python3 -m pip install matplotlib`; and the klayout module only for
+`scripts/layout_png.py`, which `$PYTHON_EXE` has),
 and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification; its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that fails stands in signoff/pending, with its reason.
