@@ -3,21 +3,22 @@
 # OTA (ota12) and switched-capacitor CMFB as cell int1_core
 
 # Finger counts, from the OTA and CMFB schematics
-set core_ng(xm0) 30
-set core_ng(xm1) 8
-set core_ng(xm2) 8
-set core_ng(xm3) 50
-set core_ng(xm4) 50
+set core_ng(xm0) 8
+set core_ng(xm1) 40
+set core_ng(xm2) 40
+set core_ng(xm3) 16
+set core_ng(xm4) 16
 set core_ng(xm5) 20
 set core_ng(xm6) 20
 set core_ng(xm7) 20
 set core_ng(xm8) 20
-set core_ng(xm9) 12
-set core_ng(xm10) 12
-set core_ng(xm11) 8
-set core_ng(xm12) 8
+set core_ng(xm9) 6
+set core_ng(xm10) 6
+set core_ng(xm11) 4
+set core_ng(xm12) 4
 
 # Rows each matched group is split into, and fingers in each cascode unit
+set core_split(input) 2
 set core_split(source) 2
 set core_split(ncasc) 2
 set core_split(sink) 2
@@ -25,12 +26,12 @@ set core_unit(pcasc) 4
 set core_unit(ncasc) 2
 
 # Finger widths and lengths in um
-set core_wf(xm0) 10.0 ; set core_l(xm0) 1.0
-set core_wf(xm1) 8.0  ; set core_l(xm1) 0.6
+set core_wf(xm0) 16.0 ; set core_l(xm0) 1.0
+set core_wf(xm1) 16.0 ; set core_l(xm1) 1.0
 set core_wf(xm3) 16.0 ; set core_l(xm3) 0.6
 set core_wf(xm5) 16.0 ; set core_l(xm5) 0.6
 set core_wf(xm7) 5.0  ; set core_l(xm7) 0.8
-set core_wf(xm9) 5.0  ; set core_l(xm9) 1.0
+set core_wf(xm9) 8.0  ; set core_l(xm9) 2.0
 set core_tgate_wn 4.0
 set core_tgate_wp 8.0
 set core_tgate_l 0.45
@@ -511,10 +512,13 @@ proc draw_int1_core {} {
     lappend rows tail n VSS xm0 {VSS tail} vbn "" 1 \
         [list [core_shared_segment VSS {tail} {vbn} [lrepeat [expr {$core_ng(xm0) / 2}] 0] 1]]
 
-    # Input pair, dummies on their own diffusion
+    # Input pair, rows in cross-coupled order, dummies on their own diffusion
     set dummy [list 1 {VSS VSS} {*}]
-    set pair [core_shared_segment tail {fn fp} {vgp vgn} [core_interleave [expr {$core_ng(xm1) / 2}]] 0]
-    lappend rows input n VSS xm1 {tail fn fp} vgp vgn 0 [list $dummy $pair $dummy]
+    set split [core_split [expr {$core_ng(xm1) / 2}] $core_split(input)]
+    for {set r 0} {$r < $core_split(input)} {incr r} {
+        set pair [core_shared_segment tail {fn fp} {vgp vgn} [core_interleave [lindex $split $r] [expr {$r % 2}]] 0]
+        lappend rows input$r n VSS xm1 {tail fn fp} vgp vgn 0 [list $dummy $pair $dummy]
+    }
 
     # Interior width from the widest row
     set widths {}
@@ -650,7 +654,7 @@ proc draw_int1_core {} {
 
     # Trunks between rows
     set top [expr {$height - 0.5}]
-    set yinput [lindex [dict get $geometry input] 0]
+    set yinput [lindex [dict get $geometry input[expr {$core_split(input) - 1}]] 0]
     set ybottom [expr {$chan(bn) - 1.0}]
     foreach {net dx} {vgn -1.0 vgp 1.0 outp -14.0 outn 14.0} {
         core_label $net [expr {$xc + $dx - 0.5}] [expr {$height - 1.0}] [expr {$xc + $dx + 0.5}] $height metal3
