@@ -488,12 +488,17 @@ Layout
 .. image:: integrator1_layout.png
 
 The first integrator is drawn as one cell by layout/integrator1.tcl in Magic
-from the kit's device generators, and `make layout` writes its GDS. The ten
-1 pF cap_cmim units of Cs1 and Ci1 sit in a 5 by 5 array in common centroid,
-with dummy rows above and below and a dummy centre column. Every matched pair
-of the OTA is interdigitated between dummy fingers. The block is 320.8 um by
-428.2 um (0.137 mm^2) and passes the kit's KLayout DRC and LVS. The other
-blocks are not drawn yet, so the modulator's area is not known.
+from the kit's device generators, and ``make layout`` writes its GDS. The ten
+1 pF cap_cmim units of Cs1 and Ci1 sit in a 5 by 5 array with dummy rows above
+and below, a dummy centre column and an outer dummy beside each Cs1 unit. The
+two halves are point-symmetric about the array's centre: each Cs1 unit sits
+70 um to one side of it and its half's Ci1 centroid 17.5 um to the other, so
+a linear gradient moves the two halves' ratios by equal and opposite amounts.
+Every matched pair of the OTA is interdigitated between dummy fingers. The
+outputs leave as a pair between VSS shields at the top edge, which faces the
+second integrator. The block is 390.8 um by 487.7 um (0.191 mm^2) and passes
+the kit's KLayout DRC and LVS. The other blocks are not drawn yet, so the
+modulator's area is not known.
 
 Power
 -----

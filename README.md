@@ -117,15 +117,36 @@ Sigma-Delta Modulator for ADSL", section 3).
 ![Layout of the first integrator](doc/integrator1_layout.png)
 
 The first integrator is drawn by layout/integrator1.tcl in Magic, from the
-kit's device generators, and `make layout` writes its GDS into build/layout.
-The ten 1 pF units of Cs1 and Ci1 sit in a 5 by 5 array of cap_cmim with the
-positive and negative halves on one centroid, dummy rows above and below and a
-dummy centre column. The switches stand in two mirrored columns beside the
-array, and the OTA and its CMFB sit below it, with every matched pair
-interdigitated in common centroid between dummy fingers. The control and bias
-lines run along the bottom edge. The block measures 320.8 um by 428.2 um, or
-0.137 mm^2, and passes the kit's KLayout DRC and LVS in
-signoff/integrator1.toml.
+kit's device generators, and `make layout` writes its GDS into build/layout
+(`make layout-png` draws the picture above from it). The ten 1 pF units of Cs1
+and Ci1 sit in a 5 by 5 array of cap_cmim on a 35 um by 30 um pitch, with
+dummy rows above and below, a dummy centre column and an outer dummy beside
+each Cs1 unit. The two halves are point-symmetric about the array's centre.
+Each Cs1 unit sits 70 um to one side of the centre in the middle row, and the
+centroid of its half's four Ci1 units lies 17.5 um to the other side, so
+within a half Cs1 and Ci1 are 87.5 um apart. A linear gradient therefore moves
+the two halves' Cs1/Ci1 ratios by equal and opposite amounts, which cancel in
+the differential gain, but it is not common centroid within a half.
+
+The OTA and its CMFB sit below the array, with every matched pair
+interdigitated in common centroid between dummy fingers. Between the array and
+the OTA the plate buses are stacked VSS, outp, vgn, vgp, outn, VSS, every drop
+from the array and every riser from the OTA crossing the same buses as its
+twin's, so that each pair of nets extracts within 5 percent of its twin (table
+below). The output lines run up through the array to collectors between VSS
+shields and leave as a pair at the top edge, which faces the second
+integrator, so x1 never crosses a virtual-ground bus. The switches stand in
+two mirrored columns beside the array, and the control, reference and supply
+lines run along the bottom edge.
+
+The OTA's supply current runs on two trunks a rail of 1.4 um Metal4 and
+Metal5 in parallel, joined by via arrays and taken straight down to 3 um
+supply lines. The SG13G2 Process Specification (section 2.15, Maximum Current
+Densities) allows 2 mA/um on Metal2 to Metal5 and 0.4 mA a via, so each trunk
+carries up to 5.6 mA against the OTA's 2.5 mA a rail.
+
+The block measures 390.8 um by 487.7 um, or 0.191 mm^2, and passes the kit's
+KLayout DRC and LVS in signoff/integrator1.toml.
 
 The table compares the C-only extraction of the CI run named above with the
 estimates that the schematic carried before the block was drawn. The estimates stood for the
