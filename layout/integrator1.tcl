@@ -1073,8 +1073,10 @@ foreach net {vgn vgp} {
 
 # Output collectors over the array, between VSS shields, and the output
 # pair at the top edge, which faces the second integrator
+# The lower shield also reaches the ties of the corner dummies
 foreach net {VSS shield} {
-    int1_rect m4 [expr {-$collector_x - 4.5}] [expr {$top_y($net) - 0.6}] [expr {$collector_x + 4.5}] [expr {$top_y($net) + 0.6}]
+    set reach [expr {$net eq "VSS" ? 2 * $cap_px + 3.5 : $collector_x + 4.5}]
+    int1_rect m4 -$reach [expr {$top_y($net) - 0.6}] $reach [expr {$top_y($net) + 0.6}]
 }
 foreach net {outp outn} {
     int1_rect m4 -$collector_x [expr {$top_y($net) - 0.6}] $collector_x [expr {$top_y($net) + 0.6}]
