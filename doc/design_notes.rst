@@ -186,6 +186,24 @@ Gain row failed on blocks with no layout
    The gain bench now includes those two schematics itself. In the modulator
    configuration they are listed cells, whose copies take precedence.
 
+Corner dummies on a floating net
+   When the outputs were moved up through the array, the top row's straps
+   had to stop short of the channels, so the two corner dummies of that row
+   were tied to the lower output shield instead. That shield ended 9 um short
+   of their ties, and both plates of each corner dummy floated together,
+   coupled to outn, vgp and VSS. The operating point of the extraction was
+   then singular: an ``int1_settle`` start from an operating point stopped
+   with "timestep too small", and ``int1_gain`` at tt set no output level.
+   LVS did not see it, because it drops dummies whose plates share a net.
+   The shield now reaches the ties, and every dummy of the extraction has
+   both plates on VSS.
+
+Wide Metal5 beside a dummy plate
+   The Cs1 bottom-plate line that runs down between the outer dummy and its
+   Cs1 unit first sat 0.5 um from the dummy's plate, which KLayout's deck
+   reports as M5.f: a line wider than 5 um needs 0.6 um beside a parallel
+   run over 10 um. It now sits 0.8 um away.
+
 Benches and simulation
 ----------------------
 
