@@ -3,6 +3,8 @@ First integrator OTA, incremental DC gain across the differential output swing
 * from each output to its virtual ground and a current into the virtual grounds
 * set the output level; a CM servo at the CMFB node stands in for the switched
 * CMFB, which sets no DC level. The gain is v(out)/v(in) of the OTA at 100 Hz.
+* The figure is the least over the swing with the output common mode at VCM and
+* 50 mV either side, the CMFB's own offset.
 .include $ROOT/circuits/bias.spice
 .include $ROOT/circuits/vcm_divider.spice
 
@@ -38,44 +40,73 @@ rdp x1p xdut.vgn 100meg
 rdn x1n xdut.vgp 100meg
 iinjp 0 xdut.vgn dc 0 ac 1n
 iinjn 0 xdut.vgp dc 0 ac -1n
-bcm cms 0 v = v(vcmfb) + 10 * ((v(x1p) + v(x1n)) / 2 - v(vcm))
+vcmo cmo 0 0
+bcm cms 0 v = v(vcmfb) + 10 * ((v(x1p) + v(x1n)) / 2 - v(vcm) - v(cmo))
 rcm cms xdut.cm 1g
 
 .control
 set num_threads = 1
-let gains = vector(9)
-let levels = vector(9)
-let idx = 0
-foreach target -1.0 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1.0
-  let ii = -$target / 2e8
-  alter iinjp dc = $&ii
-  alter iinjn dc = -$&ii
-  op
-  let vod = v(x1p) - v(x1n)
-  * one correction for the finite loop gain
-  if abs(vod) > 0.01
-    let ii = ii * $target / vod
+let worst = vector(9)
+let worst_levels = vector(9)
+let first = 1
+* cm0, cm1 and cm2 are VCM - 50 mV, VCM and VCM + 50 mV
+foreach k 0 1 2
+  let offset = 0.05 * ($k - 1)
+  alter vcmo dc = $&offset
+  let gains = vector(9)
+  let levels = vector(9)
+  let idx = 0
+  foreach target -1.0 -0.75 -0.5 -0.25 0 0.25 0.5 0.75 1.0
+    let ii = -$target / 2e8
     alter iinjp dc = $&ii
     alter iinjn dc = -$&ii
     op
     let vod = v(x1p) - v(x1n)
+    * one correction for the finite loop gain
+    if abs(vod) > 0.01
+      let ii = ii * $target / vod
+      alter iinjp dc = $&ii
+      alter iinjn dc = -$&ii
+      op
+      let vod = v(x1p) - v(x1n)
+    end
+    let levels[idx] = vod
+    ac lin 1 100 100
+    let a = abs((v(x1p) - v(x1n)) / (v(xdut.vgp) - v(xdut.vgn)))
+    let gains[idx] = db(a)
+    let idx = idx + 1
   end
-  let levels[idx] = vod
-  ac lin 1 100 100
-  let a = abs((v(x1p) - v(x1n)) / (v(xdut.vgp) - v(xdut.vgn)))
-  let gains[idx] = db(a)
-  let idx = idx + 1
+  let least = vecmin(gains)
+  echo "gain_cm{$k}_db = $&least"
+
+  * keep the worse gain at each level
+  if first = 1
+    let worst = gains
+    let worst_levels = levels
+    let first = 0
+  else
+    let idx = 0
+    repeat 9
+      if gains[idx] < worst[idx]
+        let worst[idx] = gains[idx]
+      end
+      if abs(levels[idx]) < abs(worst_levels[idx])
+        let worst_levels[idx] = levels[idx]
+      end
+      let idx = idx + 1
+    end
+  end
 end
-let gain_db = vecmin(gains)
-let gain_mid_db = gains[4]
+let gain_db = vecmin(worst)
+let gain_mid_db = worst[4]
 echo "gain_db = $&gain_db"
-let swing_low_v = vecmin(levels)
-let swing_high_v = vecmax(levels)
+let swing_low_v = worst_levels[0]
+let swing_high_v = worst_levels[8]
 echo "swing_low_v = $&swing_low_v"
 echo "swing_high_v = $&swing_high_v"
 echo "gain_mid_db = $&gain_mid_db"
-let gain_neg_db = gains[0]
-let gain_pos_db = gains[8]
+let gain_neg_db = worst[0]
+let gain_pos_db = worst[8]
 echo "gain_neg_db = $&gain_neg_db"
 echo "gain_pos_db = $&gain_pos_db"
 .endc

@@ -1,22 +1,25 @@
-* Folded-cascode OTA for integrators 3 and 4, ota12 at 0.9 width
+* Folded-cascode OTA for integrators 3 and 4, at 0.9 of ota12's currents
 .subckt ota34 inp inn outp outn cmfb vbn vbnc vbp vbpc AVDD VSS
 
 * input pair, 0.54 mA and 3.5 mS each, inp folds into the outn branch
 xm1 fn inp tail VSS sg13_hv_nmos w=57.6u l=0.6u ng=7
 xm2 fp inn tail VSS sg13_hv_nmos w=57.6u l=0.6u ng=7
-xm0 tail vbn VSS VSS sg13_hv_nmos w=270u l=1.0u ng=27
+xm0 tail vbn VSS VSS sg13_hv_nmos w=115.2u l=1.0u ng=8
 
-* PMOS sources 0.72 mA, cascodes 0.18 mA, at the bias density
-xm3 fp vbp AVDD AVDD sg13_hv_pmos w=576u l=0.6u ng=36
-xm4 fn vbp AVDD AVDD sg13_hv_pmos w=576u l=0.6u ng=36
+* PMOS sources 0.72 mA, cascodes 0.18 mA, at the bias densities. The sources
+* take L 1.0u against the bias's 0.6u for twice the output resistance, since at
+* 3.9 uA/um and L 0.6u integrator 3's gain fell from 67.9 to 64.1 dB at ss_hot.
+* Their width is scaled for the same current at the vbp of ss_hot.
+xm3 fp vbp AVDD AVDD sg13_hv_pmos w=335u l=1.0u ng=20
+xm4 fn vbp AVDD AVDD sg13_hv_pmos w=335u l=1.0u ng=20
 xm5 outp vbpc fp AVDD sg13_hv_pmos w=144u l=0.6u ng=9
 xm6 outn vbpc fn AVDD sg13_hv_pmos w=144u l=0.6u ng=9
 
 * NMOS cascodes and sinks, 40% of each sink on cmfb
 xm7 outp vbnc sp VSS sg13_hv_nmos w=45u l=0.8u ng=9
 xm8 outn vbnc sn VSS sg13_hv_nmos w=45u l=0.8u ng=9
-xm9 sp vbn VSS VSS sg13_hv_nmos w=27u l=1.0u ng=5
-xm10 sn vbn VSS VSS sg13_hv_nmos w=27u l=1.0u ng=5
-xm11 sp cmfb VSS VSS sg13_hv_nmos w=18u l=1.0u ng=4
-xm12 sn cmfb VSS VSS sg13_hv_nmos w=18u l=1.0u ng=4
+xm9 sp vbn VSS VSS sg13_hv_nmos w=21.6u l=2.0u ng=2
+xm10 sn vbn VSS VSS sg13_hv_nmos w=21.6u l=2.0u ng=2
+xm11 sp cmfb VSS VSS sg13_hv_nmos w=14.4u l=2.0u ng=2
+xm12 sn cmfb VSS VSS sg13_hv_nmos w=14.4u l=2.0u ng=2
 .ends ota34

@@ -14,7 +14,8 @@ module orisca_model (
 );
 
     localparam int GAIN_POINTS = 9;
-    localparam int PARAMETER_COUNT = 1 + 10 + 4 * 2 * GAIN_POINTS + 4 + 4 + 2 + 7 + 8;
+    localparam int PARAMETER_COUNT = 1 + 10 + 4 * 2 * GAIN_POINTS + 4 + 4 + 4 + 2 + 7 + 8;
+    localparam real OSR = 16.0;
 
     // The gain sweeps stop at +-1 V. Beyond them we hold the end values, and the
     // OTA's output range (about +-2 V differential at 2.97 V) is a fixed clip.
@@ -30,6 +31,7 @@ module orisca_model (
     real level_v [1:4][0:GAIN_POINTS-1];
     real settle_error [1:4];
     real noise_v [1:4];
+    real flicker_v [1:4];
     real cmp1_offset_v = 0.0, cmp2_offset_v = 0.0;
     real flash_threshold_v [0:6];
     real dac_level [0:7];
@@ -63,6 +65,7 @@ module orisca_model (
                 end
                 if (name == $sformatf("int%0d_settle_error", k)) begin settle_error[k] = value; known = 1; end
                 if (name == $sformatf("int%0d_noise_v", k)) begin noise_v[k] = value; known = 1; end
+                if (name == $sformatf("int%0d_flicker_v", k)) begin flicker_v[k] = value; known = 1; end
             end
             for (int m = 0; m < 7; m++)
                 if (name == $sformatf("flash_threshold_v_%0d", m)) begin flash_threshold_v[m] = value; known = 1; end
@@ -85,6 +88,7 @@ module orisca_model (
             end
             settle_error[k] = 0.0;
             noise_v[k] = 0.0;
+            flicker_v[k] = 0.0;
         end
         for (int m = 0; m < 7; m++) flash_threshold_v[m] = (m - 3) / 14.0;
         for (int c = 0; c < 8; c++) dac_level[c] = (2 * c - 7) / 7.0;
@@ -132,13 +136,17 @@ module orisca_model (
     // x' = p x + alpha u, alpha = 1 / (1 + (1 + Cs/Ci) / A), p = alpha (1 + 1 / A),
     // where u is the weighted sum of the inputs and Cs/Ci the sum of the
     // sampling weights. The step is then left short by the settling error.
+    // The in-band flicker (RMS flicker_v) joins the white noise at OSR times its
+    // power, so that its whole power lands in band. This is an estimate: its
+    // shape within the band is lost.
     function automatic real integrate(input int k, input real x, input real u, input real sampling,
                                       input real normal);
         real gain, alpha, settled, next;
         gain = ota_gain(k, x + u);
         alpha = 1.0 / (1.0 + (1.0 + sampling) / gain);
         settled = alpha * (1.0 + 1.0 / gain) * x + alpha * u;
-        next = x + (1.0 - settle_error[k]) * (settled - x) + noise_v[k] * normal;
+        next = x + (1.0 - settle_error[k]) * (settled - x)
+               + $sqrt(noise_v[k] ** 2 + OSR * flicker_v[k] ** 2) * normal;
         if (next > CLIP_V) next = CLIP_V;
         if (next < -CLIP_V) next = -CLIP_V;
         return next;

@@ -23,6 +23,7 @@ def ideal_lines():
             lines[f"int{k}_level_v_{j}"] = -1.0 + 0.25 * j
         lines[f"int{k}_settle_error"] = 0.0
         lines[f"int{k}_noise_v"] = 0.0
+        lines[f"int{k}_flicker_v"] = 0.0
     for m in range(7):
         lines[f"flash_threshold_v_{m}"] = (m - 3) / 14
     for c in range(8):
@@ -76,6 +77,17 @@ class ModelTest(unittest.TestCase):
         other = model_run.run_model(params, self.work, 512, 0.1, 5, 4, tag="other")
         self.assertTrue((first == second).all())
         self.assertFalse((first == other).all())
+
+    def test_flicker_lands_in_band_at_osr_times_its_power(self):
+        white = ideal_lines()
+        white["int1_noise_v"] = 1e-3
+        flicker = ideal_lines()
+        flicker["int1_flicker_v"] = 1e-3 / 4
+        first = model_run.run_model(self.write(white, "white.txt"), self.work, 512, 0.1, 5, 3,
+                                    tag="dout_white")
+        second = model_run.run_model(self.write(flicker, "flicker.txt"), self.work, 512, 0.1, 5, 3,
+                                     tag="dout_flicker")
+        self.assertTrue((first == second).all())
 
     def test_missing_parameter_fails(self):
         lines = ideal_lines()

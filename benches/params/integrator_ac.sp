@@ -272,14 +272,21 @@ alter vy32 dc = 1
 
 * OTA noise in the integrating phase
 * ngspice has no periodic noise analysis, so this is an estimate: the noise at each
-* integrator's virtual ground in its phase-2 network at mid level, integrated from
-* 100 kHz (above the servos) to 10 GHz. The sampling capacitors take this voltage
-* away when phase 2 ends, so it stays in the integrator as their weight times it.
-* It holds the phase-2 switches' noise too.
+* integrator's virtual ground in its phase-2 network at mid level. The sampling
+* capacitors take this voltage away when phase 2 ends, so it stays in the integrator
+* as their weight times it. Both runs start at the spectrum's first bin (1.09 kHz),
+* where the 100 Mohm servos no longer shape the noise. The wide run holds the white
+* part, the band run the flicker in band. Each writes its summary by source, from
+* which block_params.py takes the phase-2 switches out, since 4kT/C counts them.
 foreach k 1 2 3 4
-  noise v(xi{$k}.vgp, xi{$k}.vgn) vinp dec 10 1e5 1e10
+  noise v(xi{$k}.vgp, xi{$k}.vgn) vinp dec 10 1.09e3 1e10 1
+  print all > int{$k}_noise_wide.txt
   let n = onoise_total
-  echo "int{$k}_ota_noise_v = $&n"
+  echo "int{$k}_wide_noise_v = $&n"
+  noise v(xi{$k}.vgp, xi{$k}.vgn) vinp dec 10 1.09e3 1.1e6 1
+  print all > int{$k}_noise_band.txt
+  let n = onoise_total
+  echo "int{$k}_band_noise_v = $&n"
 end
 .endc
 .end
