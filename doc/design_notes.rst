@@ -59,6 +59,66 @@ ota34 too slow
    At half the width of ota12, integrator 3 needed 10.5 ns to reach 0.5
    percent. ota34 is now ota12 at 0.9 of its width.
 
+First integrator noise
+   The noise estimate took the whole phase-2 .noise at each virtual ground
+   and added 4kT/C of both phases, so the phase-2 switches stood twice, and it
+   started at 100 kHz, leaving the in-band flicker out. The parameter deck now
+   writes .noise's summary by device, and block_params.py takes out every
+   source in the sampling capacitors' phase-2 loop (top- and bottom-plate
+   switches, DAC switches, the capacitors' series resistance, the bench's
+   reference and VCM sources), so the switches stand once, in 4kT/C. The
+   script fails if the parts do not add up to ngspice's total within
+   1 percent. Both runs start at 1.09 kHz, the spectrum's first bin, and the
+   in-band flicker is a parameter of its own that the model adds at OSR times
+   its power. On the old OTA at ss_hot the first integrator went from 65.9 to
+   61.4 uV a cycle and DR from 77.61 to 78.62 dB.
+
+   At the old OTA the PMOS sources gave 95 uV each of the virtual ground's
+   201.5 uV, the PMOS cascodes 59, the input pair 57, the sinks 45 and 36 and
+   the NMOS cascodes 38. The sources went to gm/Id 4.2 (the most that the
+   0.77 V at the top of the swing allows), the sinks to gm/Id 3.9 at L 2u on
+   their spare 0.64 V, and the pair to gm/Id 11. Each attempt at ss_hot, from
+   schematic runs (the first integrator's noise a cycle, its least gain over
+   +-1 V at three output common modes, its settling, the first OTA's phase
+   margin at ff_cold and the model's DR):
+
+   ======  ==============================  =======  =======  =======  =======  =======
+   Run     Change                          Noise    Gain     Settle   PM       DR
+                                           (uV)     (dB)     (ns)     (deg)    (dB)
+   ======  ==============================  =======  =======  =======  =======  =======
+   recnt   old OTA, counted once           61.4     65.18    -        -        78.62
+   a1      pair 240u/0.6, sources gm/Id    51.1     64.98    7.64     -        79.99
+           4.7, long sinks
+   a2      sources 256u, gm/Id 4.2         50.6     -        -        -        -
+   a3      pair 480u/0.6                   47.5     65.45    7.10     -        -
+   a4      pair 640u/0.6                   46.5     66.02    6.89     64.6     79.86
+   a5      pair 640u/0.8                   46.5     -        -        66.6     -
+   a6      pair 640u/1.0                   46.5     66.16    7.59     68.1     80.08
+   ======  ==============================  =======  =======  =======  =======  =======
+
+   With the pair at L 0.6u its drains on the fold node put the crossover at
+   377 MHz at ff_cold and left 64.6 deg. L 1.0u brings it to 248 MHz and
+   68.1 deg at the same noise. More fingers on the pair and sources raised the
+   noise (the kit's bulk and well resistance noise grows with them), and a
+   short 200u/0.5 pair gave 51.9 uV. The wide pair also divides the
+   high-frequency noise that reaches the virtual ground through Ci1, which
+   took the switches' share there from 72.5 to 45.0 uV. Cs1 stays at 1 pF.
+
+ota34 gain at the new densities
+   ota34 shares every bias line, so its sources moved to the new 3.9 uA/um
+   with ota12's. At L 0.6u integrator3's gain fell from 67.9 to 64.1 dB and
+   its settling error rose from 0.0020 to 0.0034. Its sources take L 1.0u at
+   335u, scaled for the same 0.71 mA, which gives 67.7 dB and 0.0027.
+
+The virtual ground overstates the OTA's noise
+   The charge left in the first integrator is Cs1 times the voltage across
+   Cs1 when its top plate opens, and the switch and Cs1 filter the virtual
+   ground's noise above about 0.6 GHz. A probe across Cs1 gave an OTA part of
+   62.6 uV against 121.6 uV at the virtual ground for the new OTA, so the
+   estimate, which still counts at the virtual ground, errs high by three to
+   four times in the OTA's power. It is kept because it is the pessimistic
+   side.
+
 Comparators and flash
 ---------------------
 
