@@ -51,10 +51,10 @@ xd1nd refn AVDD a1n VSS sg13_hv_nmos w=26u l=0.45u ng=3
 xs1p inx a1p VSS AVDD avdd VSS tgate wn=42u wp=84u ng=4
 xs1n inx a1n VSS AVDD avdd VSS tgate wn=42u wp=84u ng=4
 * load: integrator 2's open input switches, and wire estimates
-xl1p o1p l1p VSS AVDD avdd VSS tgate wn=20u wp=40u ng=2
-xl1n o1n l1n VSS AVDD avdd VSS tgate wn=20u wp=40u ng=2
-cl1p l1p VSS 0.5p
-cl1n l1n VSS 0.5p
+xl1p o1p l1p VSS AVDD avdd VSS tgate wn=36u wp=72u ng=3
+xl1n o1n l1n VSS AVDD avdd VSS tgate wn=36u wp=72u ng=3
+cl1p l1p VSS 1p
+cl1n l1n VSS 1p
 cw1p o1p VSS 50f
 cw1n o1n VSS 50f
 cw1a f1p VSS 30f
@@ -88,31 +88,39 @@ ii2p VSS f2p dc 0 ac {di}
 ii2n VSS f2n dc 0 ac {-di}
 ii2c VSS f2c dc 0 ac {ci}
 xcm2 o2p o2n f2c vcm vcmfb VSS AVDD avdd VSS AVDD VSS cmfb
-xci2p f2n o2p cap_cmim w=25.77u l=25.77u
-xci2n f2p o2n cap_cmim w=25.77u l=25.77u
-xt2p2 b2p f2n AVDD VSS AVDD VSS tgate wn=24u wp=48u ng=2
-xt2n2 b2n f2p AVDD VSS AVDD VSS tgate wn=24u wp=48u ng=2
-xt2p1 b2p vcm VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
-xt2n1 b2n vcm VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
-xcx2p b2p ax2p cap_cmim w=18.2u l=18.2u
-xcx2n b2n ax2n cap_cmim w=18.2u l=18.2u
-xsx2p ax2p vcm AVDD VSS AVDD VSS tgate wn=20u wp=40u ng=2
-xsx2n ax2n vcm AVDD VSS AVDD VSS tgate wn=20u wp=40u ng=2
-xcy2p b2p ay2p cap_cmim w=12.86u l=12.86u
-xcy2n b2n ay2n cap_cmim w=12.86u l=12.86u
-xd2pu refp VSS ay2p AVDD sg13_hv_pmos w=20u l=0.45u ng=2
-xd2pd refn VSS ay2p VSS sg13_hv_nmos w=8u l=0.45u ng=1
-xd2nu refp AVDD ay2n AVDD sg13_hv_pmos w=20u l=0.45u ng=2
-xd2nd refn AVDD ay2n VSS sg13_hv_nmos w=8u l=0.45u ng=1
+xci2p1 f2n o2p cap_cmim w=18.2u l=18.2u
+xci2p2 f2n o2p cap_cmim w=18.2u l=18.2u
+xci2p3 f2n o2p cap_cmim w=18.2u l=18.2u
+xci2p4 f2n o2p cap_cmim w=18.2u l=18.2u
+xci2n1 f2p o2n cap_cmim w=18.2u l=18.2u
+xci2n2 f2p o2n cap_cmim w=18.2u l=18.2u
+xci2n3 f2p o2n cap_cmim w=18.2u l=18.2u
+xci2n4 f2p o2n cap_cmim w=18.2u l=18.2u
+xt2p2 b2p f2n AVDD VSS AVDD VSS tgate wn=40u wp=80u ng=4
+xt2n2 b2n f2p AVDD VSS AVDD VSS tgate wn=40u wp=80u ng=4
+xt2p1 b2p vcm VSS AVDD avdd VSS tgate wn=40u wp=80u ng=4
+xt2n1 b2n vcm VSS AVDD avdd VSS tgate wn=40u wp=80u ng=4
+xcx2p1 b2p ax2p cap_cmim w=18.2u l=18.2u
+xcx2p2 b2p ax2p cap_cmim w=18.2u l=18.2u
+xcx2n1 b2n ax2n cap_cmim w=18.2u l=18.2u
+xcx2n2 b2n ax2n cap_cmim w=18.2u l=18.2u
+xsx2p ax2p vcm AVDD VSS AVDD VSS tgate wn=36u wp=72u ng=3
+xsx2n ax2n vcm AVDD VSS AVDD VSS tgate wn=36u wp=72u ng=3
+xcy2p b2p ay2p cap_cmim w=18.2u l=18.2u
+xcy2n b2n ay2n cap_cmim w=18.2u l=18.2u
+xd2pu refp VSS ay2p AVDD sg13_hv_pmos w=40u l=0.45u ng=4
+xd2pd refn VSS ay2p VSS sg13_hv_nmos w=16u l=0.45u ng=2
+xd2nu refp AVDD ay2n AVDD sg13_hv_pmos w=40u l=0.45u ng=4
+xd2nd refn AVDD ay2n VSS sg13_hv_nmos w=16u l=0.45u ng=2
 * load: a comparator and integrator 3's open input switches
-xl2p o2p l2p VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
-xl2n o2n l2n VSS AVDD avdd VSS tgate wn=24u wp=48u ng=2
+xl2p o2p l2p VSS AVDD avdd VSS tgate wn=36u wp=72u ng=3
+xl2n o2n l2n VSS AVDD avdd VSS tgate wn=36u wp=72u ng=3
 cl2p l2p VSS 1p
 cl2n l2n VSS 1p
-cw2p o2p VSS 80f
-cw2n o2n VSS 80f
-cw2a f2p VSS 30f
-cw2b f2n VSS 30f
+cw2p o2p VSS 90f
+cw2n o2n VSS 90f
+cw2a f2p VSS 40f
+cw2b f2n VSS 40f
 rd2p o2p f2n 100meg
 rd2n o2n f2p 100meg
 bs2 s2 VSS v = v(vcmfb) + 10 * ((v(o2p) + v(o2n)) / 2 - v(vcm))
@@ -142,24 +150,58 @@ ii3p VSS f3p dc 0 ac {di}
 ii3n VSS f3n dc 0 ac {-di}
 ii3c VSS f3c dc 0 ac {ci}
 xcm3 o3p o3n f3c vcm vcmfb VSS AVDD avdd VSS AVDD VSS cmfb
-xci3p f3n o3p cap_cmim w=25.77u l=25.77u
-xci3n f3p o3n cap_cmim w=25.77u l=25.77u
-xt3p2 b3p f3n AVDD VSS AVDD VSS tgate wn=30u wp=60u ng=2
-xt3n2 b3n f3p AVDD VSS AVDD VSS tgate wn=30u wp=60u ng=2
-xt3p1 b3p vcm VSS AVDD avdd VSS tgate wn=30u wp=60u ng=2
-xt3n1 b3n vcm VSS AVDD avdd VSS tgate wn=30u wp=60u ng=2
-xcx3p b3p ax3p cap_cmim w=25.77u l=25.77u
-xcx3n b3n ax3n cap_cmim w=25.77u l=25.77u
-xsx3p ax3p vcm AVDD VSS AVDD VSS tgate wn=24u wp=48u ng=2
-xsx3n ax3n vcm AVDD VSS AVDD VSS tgate wn=24u wp=48u ng=2
-xca3p b3p aa3p cap_cmim w=15.76u l=15.76u
-xca3n b3n aa3n cap_cmim w=15.76u l=15.76u
+xci3p1 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3p2 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3p3 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3p4 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3p5 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3p6 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3p7 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3p8 f3n o3p cap_cmim w=9.08u l=9.08u
+xci3n1 f3p o3n cap_cmim w=9.08u l=9.08u
+xci3n2 f3p o3n cap_cmim w=9.08u l=9.08u
+xci3n3 f3p o3n cap_cmim w=9.08u l=9.08u
+xci3n4 f3p o3n cap_cmim w=9.08u l=9.08u
+xci3n5 f3p o3n cap_cmim w=9.08u l=9.08u
+xci3n6 f3p o3n cap_cmim w=9.08u l=9.08u
+xci3n7 f3p o3n cap_cmim w=9.08u l=9.08u
+xci3n8 f3p o3n cap_cmim w=9.08u l=9.08u
+xt3p2 b3p f3n AVDD VSS AVDD VSS tgate wn=40u wp=80u ng=4
+xt3n2 b3n f3p AVDD VSS AVDD VSS tgate wn=40u wp=80u ng=4
+xt3p1 b3p vcm VSS AVDD avdd VSS tgate wn=40u wp=80u ng=4
+xt3n1 b3n vcm VSS AVDD avdd VSS tgate wn=40u wp=80u ng=4
+xcx3p1 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3p2 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3p3 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3p4 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3p5 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3p6 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3p7 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3p8 b3p ax3p cap_cmim w=9.08u l=9.08u
+xcx3n1 b3n ax3n cap_cmim w=9.08u l=9.08u
+xcx3n2 b3n ax3n cap_cmim w=9.08u l=9.08u
+xcx3n3 b3n ax3n cap_cmim w=9.08u l=9.08u
+xcx3n4 b3n ax3n cap_cmim w=9.08u l=9.08u
+xcx3n5 b3n ax3n cap_cmim w=9.08u l=9.08u
+xcx3n6 b3n ax3n cap_cmim w=9.08u l=9.08u
+xcx3n7 b3n ax3n cap_cmim w=9.08u l=9.08u
+xcx3n8 b3n ax3n cap_cmim w=9.08u l=9.08u
+xsx3p ax3p vcm AVDD VSS AVDD VSS tgate wn=36u wp=72u ng=3
+xsx3n ax3n vcm AVDD VSS AVDD VSS tgate wn=36u wp=72u ng=3
+xca3p1 b3p aa3p cap_cmim w=9.08u l=9.08u
+xca3p2 b3p aa3p cap_cmim w=9.08u l=9.08u
+xca3p3 b3p aa3p cap_cmim w=9.08u l=9.08u
+xca3n1 b3n aa3n cap_cmim w=9.08u l=9.08u
+xca3n2 b3n aa3n cap_cmim w=9.08u l=9.08u
+xca3n3 b3n aa3n cap_cmim w=9.08u l=9.08u
 xda3pu refp VSS aa3p AVDD sg13_hv_pmos w=30u l=0.45u ng=3
 xda3pd refn VSS aa3p VSS sg13_hv_nmos w=10u l=0.45u ng=1
 xda3nu refp AVDD aa3n AVDD sg13_hv_pmos w=30u l=0.45u ng=3
 xda3nd refn AVDD aa3n VSS sg13_hv_nmos w=10u l=0.45u ng=1
-xcb3p b3p ab3p cap_cmim w=12.86u l=12.86u
-xcb3n b3n ab3n cap_cmim w=12.86u l=12.86u
+xcb3p1 b3p ab3p cap_cmim w=9.08u l=9.08u
+xcb3p2 b3p ab3p cap_cmim w=9.08u l=9.08u
+xcb3n1 b3n ab3n cap_cmim w=9.08u l=9.08u
+xcb3n2 b3n ab3n cap_cmim w=9.08u l=9.08u
 xdb3pu refp VSS ab3p AVDD sg13_hv_pmos w=20u l=0.45u ng=2
 xdb3pd refn VSS ab3p VSS sg13_hv_nmos w=8u l=0.45u ng=1
 xdb3nu refp AVDD ab3n AVDD sg13_hv_pmos w=20u l=0.45u ng=2
@@ -169,10 +211,10 @@ xl3p o3p l3p VSS AVDD avdd VSS tgate wn=20u wp=40u ng=2
 xl3n o3n l3n VSS AVDD avdd VSS tgate wn=20u wp=40u ng=2
 cl3p l3p VSS 0.5p
 cl3n l3n VSS 0.5p
-cw3p o3p VSS 80f
-cw3n o3n VSS 80f
-cw3a f3p VSS 30f
-cw3b f3n VSS 30f
+cw3p o3p VSS 90f
+cw3n o3n VSS 90f
+cw3a f3p VSS 40f
+cw3b f3n VSS 40f
 rd3p o3p f3n 100meg
 rd3n o3n f3p 100meg
 bs3 s3 VSS v = v(vcmfb) + 10 * ((v(o3p) + v(o3n)) / 2 - v(vcm))

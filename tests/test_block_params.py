@@ -15,10 +15,10 @@ import block_params  # noqa: E402
 class DerivedValues(unittest.TestCase):
 
     def test_reference(self):
-        # 150 uA of ladder current and 2.25 pF charged by 0.5 V at 35.7 MHz, through 2 x 10 ohm
-        expected = 1 - 20 * (150e-6 + 35.7e6 * 0.5 * 2.25e-12)
+        # 150 uA of ladder current and 2.5 pF charged by 0.5 V at 35.7 MHz, through 2 x 10 ohm
+        expected = 1 - 20 * (150e-6 + 35.7e6 * 0.5 * 2.5e-12)
         self.assertAlmostEqual(block_params.reference_v(150e-6), expected, places=12)
-        self.assertAlmostEqual(block_params.reference_v(150e-6), 0.9961968, places=6)
+        self.assertAlmostEqual(block_params.reference_v(150e-6), 0.9961075, places=6)
 
     def test_noise_kt_over_c(self):
         # integrator 1 at 27 C: 4kT/1pF at a weight of 0.25 is 32.2 uV rms
@@ -38,13 +38,45 @@ class DerivedValues(unittest.TestCase):
         noise = block_params.noise_v(3, {"x": 1.0, "y1": 0.375, "y2": 0.25}, 0.0, 27.0)
         self.assertAlmostEqual(noise, expected, places=12)
 
+    def test_noise_summary_split(self):
+        # the parts add to the total; a bare OSDI device line is left out
+        summary = {
+            "onoise_total": math.sqrt(3e-10 + 4e-10 + 1e-10 + 2e-10),
+            "onoise_total_n.xi1.xota.xm1.nsg13_hv_nmos": 12.5,
+            "onoise_total_n.xi1.xota.xm1.nsg13_hv_nmos_idid": math.sqrt(3e-10),
+            "onoise_total_n.xi1.xota.xm1.nsg13_hv_nmos_flicker": math.sqrt(1e-10),
+            "onoise_total_n.xi1.xstp2.xn.nsg13_hv_nmos": 7.0,
+            "onoise_total_n.xi1.xstp2.xn.nsg13_hv_nmos_idid": math.sqrt(4e-10),
+            "onoise_total_rrefp": math.sqrt(2e-10),
+            "onoise_total_rrefp_thermal": math.sqrt(2e-10),
+            "onoise_total_n.xvcm.xr1.nr1": 5e-4,
+        }
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "summary.txt")
+            with open(path, "w") as f:
+                f.writelines(f"{name} = {value:.9e}\n" for name, value in summary.items())
+            parts = block_params.noise_summary(path, summary["onoise_total"])
+            split = block_params.split_noise(1, parts, parts)
+            self.assertAlmostEqual(split["ota"], math.sqrt(3e-10), places=12)
+            self.assertAlmostEqual(split["switch"], math.sqrt(6e-10), places=12)
+            self.assertAlmostEqual(split["flicker"], math.sqrt(1e-10), places=12)
+            # a total other than the deck's fails
+            with self.assertRaises(block_params.DeckError):
+                block_params.noise_summary(path, 2 * summary["onoise_total"])
+            # parts that do not add to the total fail
+            with open(path, "a") as f:
+                f.write("onoise_total_rrefn = 1e-4\nonoise_total_rrefn_thermal = 1e-4\n")
+            with self.assertRaises(block_params.DeckError):
+                block_params.noise_summary(path, summary["onoise_total"])
+
     def test_parameter_names(self):
         figures = {name: 0.5 for _, _, wanted in block_params.DECKS for name in wanted}
+        figures.update({name: 1e-6 for name in block_params.NOISE_FIGURES})
         figures["threshold_v_2"] = -0.07
         figures["reference_current_ua"] = 150.0
         values = block_params.parameters(figures, 27.0)
         self.assertEqual(list(values), block_params.PARAMETERS)
-        self.assertEqual(len(values), 108)
+        self.assertEqual(len(values), 112)
         self.assertEqual(values["flash_threshold_v_2"], -0.07)
 
 
