@@ -164,8 +164,9 @@ with the comparator's drawing and the modes, and E8 with the modes.
        and the first stage's error leaks through (1 - z^-1)^2. On the ideal
        model the dynamic range falls from 84.6 dB to 53.3 dB (59.3 dB with g2
        25 percent low), which ``tests/test_model.py`` holds.
-     - The fault ``int2_x1_capacitor``, failing the own row
-       ``model_dr_typical`` (``model_dr`` at tt with no samples).
+     - A model-moving fault failing the own row ``model_dr_typical``
+       (``model_dr`` at tt with no samples). It now sits in integrator3 as
+       ``int3_y2_unit`` (see E3).
    * - D2
      - serious
      - ``model_dr`` at 2 minutes a run does not hold if its parameter decks
