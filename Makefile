@@ -4,9 +4,9 @@ CONFIGS := signoff/orisca.toml signoff/integrator1.toml
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: check test signoff demo lock sim clean results layout sequencing
+.PHONY: check test signoff demo lock sim clean results layout sequencing extract
 
-check: test layout signoff
+check: test extract signoff
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -25,12 +25,12 @@ BENCH ?= modulator
 CORNER ?= tt
 SAMPLES ?=
 CORES ?= 2
-sim: layout
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(CORES) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # the whole modulator on transistors at tt, from a clean clone
 DEMO_RUN := build/demo
-demo: layout
+demo: extract
 	@echo "demo: the whole modulator on transistors at tt, power-up and 160 clock cycles at -0.5 V DC,"
 	@echo "      then cancel.sv in Icarus; about 25 minutes on one core"
 	signoff sim $(CONFIG) modulator --corner tt --out $(DEMO_RUN)
@@ -41,6 +41,12 @@ layout:
 	mkdir -p build/layout && rm -f build/layout/integrator1.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/integrator1.tcl </dev/null
 	test -s build/layout/integrator1.gds
+
+# Magic's extraction of the first integrator, and the same with its parallel
+# fingers merged, which the modulator configuration simulates
+extract: layout
+	signoff extract signoff/integrator1.toml integrator1 --out build/extract
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice build/extracted/integrator1.merged.spice
 
 # picture of the drawn first integrator for the README and datasheet
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
@@ -111,5 +117,5 @@ power:
 
 # pins held at full value while AVDD ramps, outside CI; the peaks go into the datasheet
 SEQUENCING_RUN := build/sequencing
-sequencing: layout
+sequencing: extract
 	signoff sim benches/sequencing.toml sequencing --corner tt --out $(SEQUENCING_RUN)

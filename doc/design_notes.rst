@@ -119,6 +119,20 @@ The virtual ground overstates the OTA's noise
    four times in the OTA's power. It is kept because it is the pessimistic
    side.
 
+Second and third integrators on unit capacitors
+   Integrator2 takes every capacitor from one 0.5 pF unit (2 + 1 + 4 a side)
+   and integrator3 from the 0.125 pF unit of integrator4 (8 + 3 + 2 + 8), so
+   that g1 g2 g3 = g3''/2 no longer rests on squares of tuned sizes. The
+   doubled load needed wider switches: integrator2's top-plate switch is
+   40u/80u (145 ohm at ss_hot, 0.22 ns into 1.5 pF) and its x1 switch 36u/72u
+   (0.20 ns). Integrator3's old x2 and top-plate switches gave 0.30 and
+   0.33 ns against the 0.25 ns rule and grew to the same sizes. The clock
+   lines carry 19 to 33 percent more gate, at most about 0.8 pF. With 2 pF on
+   every phase the clock generator's 10 percent gap between ph1d and ph2 closed
+   (-0.04 ns), so its drivers hold to about 1.5 pF a line and were left as
+   they are. At ss_hot integrator2's settling error rose from 6e-6 to 3.3e-4
+   of a step, a tenth of its 0.3 percent bound.
+
 Comparators and flash
 ---------------------
 
@@ -266,6 +280,43 @@ Wide Metal5 beside a dummy plate
 
 Benches and simulation
 ----------------------
+
+Edge step and a shorter warm-up in int1_settle
+   The deck ramped the supplies for 590 ns before its one step. It now starts
+   from an operating point at full supply in phase 2, with servos that act
+   only at time zero to set x1 at -0.25 V and x2 at +0.3 V, and takes a
+   mid-scale step and a step from +0.46 to +0.96 V in 336 ns, in 93 s at
+   ss_hot against 224 s before. Three things failed on the way. X first
+   moved during the held phase 2 and kicked x1 by 1 mV through the open
+   sampling switch, so settle_ns was timed to the kick (58.3 ns); X now moves
+   only in phase 1. The operating point converged only through gmin or source
+   stepping and failed at some corners until the servos were 10 mS, the clock
+   phases and DAC lines had nodesets and every node had 10 Gohm to ground.
+   With x2 left at 0 V the second integrator ran into its rails within three
+   cycles, which is why x2 starts at +0.3 V. On the same GDS the new deck's
+   mid-scale figure is 4 percent above the old deck's (9.66 against 9.26 ns at
+   ss_hot): the old deck took its step while VCM and vcmfb were still
+   settling, and its output common mode fell 130 mV during the step, against
+   15 mV in the new one. We take the new figure as the block's.
+
+The first integrator's loop on its extraction
+   The first probe copy exported only the new gate ports, so the virtual
+   grounds and the CMFB node stayed inside the copy and the loop closed
+   through the 100 Mohm DC paths (5.2 deg at 1.9 MHz). They are ports of the
+   copy now.
+
+Merged fingers of the extraction
+   PSP takes as, ad, ps and pd as the whole device's totals and divides them
+   by its finger count, so a merged device keeps the summed areas. Merging the
+   fingers into one device of summed w and counted ng still moved
+   int1_loop by 0.9 deg and settle_ns by 5 percent at tt, because the kit's
+   bulk and well resistances (0.002 ng/w) do not fall with ng as they do for
+   separate fingers. scripts/merge_fingers.py therefore keeps one device a
+   group with m copies and the mean areas, which matched eight separate
+   fingers to seven digits in AC up to 1 GHz. On the extraction every figure
+   of int1_gain, int1_settle and int1_loop agreed with Magic's netlist within
+   0.3 percent at the four corners, and the runs took two to three times less
+   CPU.
 
 Flash bench stopping on a time step
    The flash threshold search stopped with "timestep too small" at node refp

@@ -19,6 +19,7 @@ RST_END = ".. end of results"
 # command benches, which have no deck to read
 COMMAND_SOURCES = {
     "model_dr": "model, with block parameters from integrator1 extracted and the rest schematic",
+    "int1_loop": "integrator1 extracted, loop broken at its input-pair gates in a copy of the extraction",
     "logic": "RTL in Icarus, around the model",
     "logic_reset": "RTL in Icarus",
     "flow": "stock OpenROAD flow, routed",
@@ -26,6 +27,8 @@ COMMAND_SOURCES = {
 FIGURE_SOURCES = {
     "agreement.gap_pct": "model against transistors, integrator1 extracted and the rest schematic",
     "agreement.transistor_error_pct": "integrator1 extracted, the rest schematic",
+    "loop_gain.dm_pm_deg": "schematic: each integrator's phase-2 network drawn in the deck, with estimated wire loads",
+    "loop_gain.cm_pm_deg": "schematic: each integrator's phase-2 network drawn in the deck, with estimated wire loads",
 }
 CONFIGS = ("orisca", "integrator1")
 
