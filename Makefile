@@ -74,7 +74,7 @@ results:
 # The long runs are listed first so that they start early. A run that fails leaves
 # its log for the table to record, and the other runs go on.
 CROSSING_CORNERS := ff_hot_low ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := startup int1_settle int1_gain loop_gain ladder flash
+CROSSING_BENCHES := startup int1_settle int1_gain int1_loop loop_gain ladder flash
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 NOMINAL_BENCHES := ladder flash
 

@@ -28,11 +28,14 @@ bs2n 0 xload.vgp i = time < 1p ? 10m * (v(x2n) - v(xload.vgp) + 0.15 * v(refp, r
 bs2c 0 xload.cm i = time < 1p ? 10m * (v(vcmfb) + 10 * ((v(x2p) + v(x2n)) / 2 - v(vcm)) - v(xload.cm)) : 0
 .nodeset v(ph1)=0 v(ph1b)={vdd} v(ph1d)=0 v(ph1db)={vdd} v(ph2)={vdd} v(ph2b)=0 v(ph2d)={vdd} v(ph2db)=0
 .nodeset v(ypu)=0 v(ypd)=0 v(ynu)={vdd} v(ynd)={vdd}
+.nodeset v(ibias)=0.85 v(vbn)=0.99 v(vbnc)=1.55 v(vbp)={vdd - 0.92} v(vbpc)={vdd - 1.34} v(vcmfb)=0.97
 
-* The operating point converged at every corner, on Magic's netlist and the
-* merged one, only with these servo gains, the nodesets and a DC path of
-* 10 Gohm from every node to ground, which leaks 0.2 nA from a 2 V node.
-.options rshunt=1e10
+* The operating point is hard to find, and each plain Newton start failed at
+* one corner or another. It converges at the four sign-off corners and the
+* three crossings with these servo gains, the nodesets, a DC path of 10 Gohm
+* from every node to ground (0.2 nA from a 2 V node) and gmin stepping from
+* the start (noopiter).
+.options rshunt=1e10 noopiter
 
 * input X: +1 V, -0.16 V for the sample of cycle 5 that takes x1 to +0.46 V.
 * X moves only in phase 1: through the open sampling switch, a move in the

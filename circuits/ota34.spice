@@ -6,14 +6,15 @@ xm1 fn inp tail VSS sg13_hv_nmos w=57.6u l=0.6u ng=7
 xm2 fp inn tail VSS sg13_hv_nmos w=57.6u l=0.6u ng=7
 xm0 tail vbn VSS VSS sg13_hv_nmos w=115.2u l=1.0u ng=8
 
-* PMOS sources 0.72 mA, cascodes 0.18 mA, at the bias densities. The sources
-* take L 1.0u against the bias's 0.6u for twice the output resistance, since at
-* 3.9 uA/um and L 0.6u integrator 3's gain fell from 67.9 to 64.1 dB at ss_hot.
-* Their width is scaled for the same current at the vbp of ss_hot.
-xm3 fp vbp AVDD AVDD sg13_hv_pmos w=335u l=1.0u ng=20
-xm4 fn vbp AVDD AVDD sg13_hv_pmos w=335u l=1.0u ng=20
-xm5 outp vbpc fp AVDD sg13_hv_pmos w=144u l=0.6u ng=9
-xm6 outn vbpc fn AVDD sg13_hv_pmos w=144u l=0.6u ng=9
+* PMOS sources 0.72 mA, cascodes 0.18 mA, at the bias densities and the bias's
+* L 0.6u. Sources at L 1.0u drifted from the mirror's current over the corners,
+* and with only 0.18 mA left in each cascode the CMFB could not hold the output
+* common mode within 50 mV at ff. The cascodes take L 1.0u instead, at the same
+* W/L, which brings integrator 3's gain from 64 to 70 dB at ss_hot.
+xm3 fp vbp AVDD AVDD sg13_hv_pmos w=184u l=0.6u ng=12
+xm4 fn vbp AVDD AVDD sg13_hv_pmos w=184u l=0.6u ng=12
+xm5 outp vbpc fp AVDD sg13_hv_pmos w=240u l=1.0u ng=15
+xm6 outn vbpc fn AVDD sg13_hv_pmos w=240u l=1.0u ng=15
 
 * NMOS cascodes and sinks, 40% of each sink on cmfb
 xm7 outp vbnc sp VSS sg13_hv_nmos w=45u l=0.8u ng=9

@@ -187,10 +187,9 @@ input common mode and the bias current from AVDD, as the benches do.
 The sequencing bench (``make sequencing``, benches/sequencing.sp) breaks the
 rule on purpose: it holds every pin at its full value through its source
 impedance while AVDD and DVDD ramp from 0 in 100 ns, and prints the peak
-current through each source. The figures come from a run at tt on 2026-12-23
-with every block as a schematic (the first integrator's schematic in place of
-its extraction, since the pins see its switches' junctions, which the
-schematic carries).
+current through each source. The figures come from ``make sequencing`` at tt
+at commit 1384c36, with the first integrator extracted and the rest
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -200,16 +199,16 @@ schematic carries).
      - Peak current
      - Source impedance
    * - REFP, 2.15 V
-     - 57.9 mA
+     - 68.5 mA
      - 10 ohm
    * - REFN, 1.15 V
      - 5.9 mA
      - 10 ohm
    * - INP, 2.15 V
-     - 10.1 mA
+     - 14.3 mA
      - 50 ohm
    * - INN, 1.15 V
-     - 2.2 mA
+     - 2.3 mA
      - 50 ohm
 
 The peaks flow at the start of the ramp, when AVDD is near 0, and far exceed

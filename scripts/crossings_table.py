@@ -125,10 +125,10 @@ def read_figures(path):
 
 
 def run_figures(run_dir, bench, corner):
-    """Figures that the deck and its post script printed, or None if there are none."""
+    """Figures that the deck and its post script, or a command bench, printed, or None if there are none."""
     figures = {}
     spec_dir = os.path.join(run_dir, "spec", bench, corner)
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = os.path.join(spec_dir, name)
         if os.path.exists(path):
             for key, values in read_figures(path).items():

@@ -175,14 +175,15 @@ virtual ground, which is why both stay over their estimates.
 | Bench | What it runs | Figures |
 |---|---|---|
 | int1_gain | integrator 1 held in phase 2, DC servo across +-1 V differential output | gain_db |
-| int1_settle | integrator 1 with the clock generator and integrator 2 as load, full-scale step, clock held in phase 2 for the final value | settle_ns, phi2_window_ns |
-| loop_gain | each integrator's phase-2 network with Tian probes at the OTA inputs and at the CMFB output | dm_pm_deg, cm_pm_deg |
+| int1_settle | integrator 1 with the clock generator and integrator 2 as load, from an operating point: a mid-scale step (-0.25 to +0.25 V) and a step that ends near full scale (+0.46 to +0.96 V), the clock held in phase 2 after each for the final value | settle_ns (the worse step), settle_mid_ns, settle_full_ns, phi2_window_ns |
+| loop_gain | each integrator's phase-2 network, drawn by hand in the deck with estimated wire loads, with Tian probes at the OTA inputs and at the CMFB output | dm_pm_deg, cm_pm_deg |
+| int1_loop | command: a copy of the first integrator as simulated (its extraction), with the input pair's and CMFB devices' gates taken off the virtual grounds and the CMFB node, and Tian probes between them in phase 2 | dm_pm_deg, cm_pm_deg |
 | ladder | ladder, VCM divider and tap switches, DC, 30 mismatch samples | inl_lsb, reference_current_ua |
 | flash | the flash quantizer with the ladder and its tap wiring, thresholds by preamplifier crossing and latch strobes, 30 mismatch samples | threshold_error_mv |
 | modulator | whole modulator from power-up at -0.5 V DC, 32 + 128 cycles, decoded by cancel.sv in Icarus | error_pct, power_mw, startup_cycles, output_cm_peak_v |
 | agreement | command: whole modulator at +0.5 V DC, 32 + 256 cycles, the block parameter decks beside it, and the model over the same cycles | transistor_error_pct, gap_pct |
 | sine | whole modulator with a 558 kHz sine at -6 dBFS, 32 + 256 cycles, DOUT filtered by sinc^5 and fitted | residual_db |
-| model_dr | command: the block parameter decks, then the model for 2^15 cycles with a -60 dBFS tone at 372 kHz, decoded by cancel.sv and measured by a Blackman-Harris FFT | dr_db |
+| model_dr | command: the block parameter decks, then the model for 2^15 cycles with a -60 dBFS tone at 372 kHz, decoded by cancel.sv and measured by a Blackman-Harris FFT | dr_db, and each integrator's gain, settling error and noise |
 | logic | command: self-checking testbench of cancel.sv around the model, 4096 words with a reset in the middle, in Icarus | failures |
 | logic_reset | command: reset test in Icarus, every DOUT bit checked for x or z after reset | unknown_outputs |
 | flow | command: the kit's stock OpenROAD flow on cancel.sv, 28 ns clock, slow and fast corners with a 5 percent derate | route_violations and the setup and hold slack of each corner |
@@ -199,9 +200,14 @@ stage alone (about 47 dB) or a second stream a cycle late (about 61 dB) cannot.
 
 Besides the locked rows, signoff/orisca.toml holds rows of our own: that sine
 row, the 12 ns phase-2 window, the 0.05 LSB ladder design target, the 250 uA
-budget of the ladder and VCM divider, the 35 mV flash threshold error, and
+budget of the ladder and VCM divider, the 35 mV flash threshold error,
 ``model_dr_typical``, the model's dynamic range at tt with nominal parameters,
-which the model-moving fault aims at so that it reruns one model run.
+which the model-moving fault aims at so that it reruns one model run,
+``int1_phase_margin``, the first integrator's 60 deg on its extraction,
+``dynamic_range_margin``, the model's 79 dB design target at every corner and
+sample, and ``int2_settling_error``, which holds the second integrator's
+settling error within 0.3 percent, since a gain error e of g2 lets the first
+stage's error through as e (1 - z^-1)^2.
 
 The flow bench counts the detailed router's violations, antenna violations and
 the KLayout DRC items of the routed block in ``route_violations``. The 11 items
@@ -217,7 +223,7 @@ tests/faults that the sign-off applies to a copy. Each was caught in the CI run.
 | Fault | Slip | Caught by |
 |---|---|---|
 | ladder_unit_length | one ladder unit 1100 um long instead of 110 um | ladder_inl |
-| int2_x1_capacitor | integrator2's x1 capacitors drawn at the 0.25 pF size, g2 at half | model_dr_typical (53.34 dB at tt) |
+| int3_y2_unit | a third 0.125 pF unit on each side of integrator3's Y2 branch, g3'' 50 percent high | model_dr_typical |
 | logic_dropped_delay | Y1's direct path in cancel.sv one delay short | logic_bench (1531 failures) |
 | ci_unit_open | one Ci1 unit's top plate left off its net in the layout | lvs of signoff/integrator1.toml |
 signoff/integrator1.toml judges the drawn first integrator alone: DRC in the
