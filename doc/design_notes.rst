@@ -107,8 +107,17 @@ First integrator noise
 ota34 gain at the new densities
    ota34 shares every bias line, so its sources moved to the new 3.9 uA/um
    with ota12's. At L 0.6u integrator3's gain fell from 67.9 to 64.1 dB and
-   its settling error rose from 0.0020 to 0.0034. Its sources take L 1.0u at
-   335u, scaled for the same 0.71 mA, which gives 67.7 dB and 0.0027.
+   its settling error rose from 0.0020 to 0.0034 at ss_hot. Its sources first
+   took L 1.0u at 335u, scaled for the same 0.71 mA at ss_hot, which gave
+   67.7 dB. At the crossings of fast devices (ff_hot_low, ff_cold_wcs) the
+   whole modulator then never started: the third and fourth integrators'
+   output common modes sat 80 to 120 mV under VCM after 40 cycles. A source
+   of another length drifts from the bias mirror's current over the corners,
+   and with only 0.18 mA left in each cascode branch the CMFB devices could not
+   take up the difference. The sources are back at the mirror's L 0.6u, and
+   the PMOS cascodes take L 1.0u at the same W/L instead, which gave 70.1 dB
+   and a settling error of 0.0020 at ss_hot, and start-up in 5 to 6 cycles at
+   ff_cold and both fast crossings.
 
 The virtual ground overstates the OTA's noise
    The charge left in the first integrator is Cs1 times the voltage across
@@ -298,6 +307,16 @@ Edge step and a shorter warm-up in int1_settle
    ss_hot): the old deck took its step while VCM and vcmfb were still
    settling, and its output common mode fell 130 mV during the step, against
    15 mV in the new one. We take the new figure as the block's.
+
+Operating point of int1_settle at the corners
+   With its operating-point start the deck converged at the four sign-off
+   corners on the first layout, but not on the redrawn one at the crossing
+   ff_cold_wcs ("timestep too small" after gmin and source stepping failed).
+   Nodesets on the bias lines fixed that corner and broke ss_cold, and
+   without the nodesets on the CMFB nodes ff_cold failed instead. Skipping
+   the plain Newton start (noopiter), so that ngspice begins with gmin
+   stepping, converged at all seven corners with or without the bias
+   nodesets, and the deck now does that.
 
 The first integrator's loop on its extraction
    The first probe copy exported only the new gate ports, so the virtual
