@@ -68,7 +68,8 @@ SIGNOFF_BUILD ?= build/signoff
 results:
 	SIGNOFF_BUILD=$(SIGNOFF_BUILD) $(PYTHON) scripts/results_table.py
 	$(PYTHON) scripts/net_capacitance.py $(SIGNOFF_BUILD)/integrator1/netlists/integrator1.spice \
-	    vgp=30 vgn=30 outp=50 outn=50 ap=40 an=40 bp=20 bn=20 cm xota_fp xota_fn --readme README.md
+	    vgp=30 vgn=30 outp=50 outn=50 ap=40 an=40 bp=20 bn=20 cm xota_fp xota_fn \
+	    --pair vgp:vgn --pair outp:outn --pair outp:vgp --pair outn:vgn --pair outp:vgn --pair outn:vgp --readme README.md
 
 # each block's shortest bench at the corner crossings, outside CI: make crossings -j3
 # The long runs are listed first so that they start early. A run that fails leaves

@@ -48,6 +48,26 @@ def net_totals(capacitors, net, ground="VSS"):
     return to_ground, total
 
 
+def coupling(capacitors, first, second):
+    """Capacitance between two nets, in farads, whichever order the netlist gives them in."""
+    return sum(value for a, b, value in capacitors if {a, b} == {first, second} and a != b)
+
+
+def pair_table(capacitors, pairs, source):
+    """Markdown table of the coupling of each A:B pair of nets."""
+    names = {node for first, second, _ in capacitors for node in (first, second)}
+    lines = ["| Nets | Extracted coupling (fF) |", "|---|---|"]
+    for item in pairs:
+        first, colon, second = item.partition(":")
+        if not colon or not first or not second:
+            raise ValueError(f"pair {item!r} is not NET:NET")
+        for net in (first, second):
+            if net not in names:
+                raise ValueError(f"{net} has no capacitor in {source}")
+        lines.append(f"| {first} to {second} | {coupling(capacitors, first, second) * 1e15:.2f} |")
+    return "\n".join(lines)
+
+
 def table(capacitors, nets, source):
     """Markdown table of each net, with its estimate where one is given as NET=fF."""
     names = {node for first, second, _ in capacitors for node in (first, second)}
@@ -66,12 +86,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="+", help="NET or NET=estimate in fF")
+    parser.add_argument("--pair", action="append", default=[], help="NET:NET, coupling between the two")
     parser.add_argument("--readme", help="replace the capacitance block of this file instead of printing")
     args = parser.parse_args()
     try:
         with open(args.netlist) as f:
             capacitors = read_capacitors(f)
         text = table(capacitors, args.nets, args.netlist)
+        if args.pair:
+            text += "\n\n" + pair_table(capacitors, args.pair, args.netlist)
     except (OSError, ValueError) as error:
         sys.exit(f"net_capacitance: {error}")
     if not args.readme:

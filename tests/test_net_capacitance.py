@@ -44,6 +44,20 @@ class NetCapacitance(unittest.TestCase):
         with self.assertRaises(ValueError):
             net_capacitance.table(self.capacitors, ["missing"], "netlist")
 
+    def test_coupling_either_order(self):
+        self.assertAlmostEqual(net_capacitance.coupling(self.capacitors, "a", "b"), 3e-15)
+        self.assertAlmostEqual(net_capacitance.coupling(self.capacitors, "b", "a"), 3e-15)
+        self.assertAlmostEqual(net_capacitance.coupling(self.capacitors, "b", "b"), 0.0)
+        text = net_capacitance.pair_table(self.capacitors, ["a:b", "b:VSS"], "netlist")
+        self.assertIn("| a to b | 3.00 |", text)
+        self.assertIn("| b to VSS | 20.00 |", text)
+
+    def test_bad_pair_fails(self):
+        with self.assertRaises(ValueError):
+            net_capacitance.pair_table(self.capacitors, ["a-b"], "netlist")
+        with self.assertRaises(ValueError):
+            net_capacitance.pair_table(self.capacitors, ["a:missing"], "netlist")
+
     def test_garbled_or_empty_fails(self):
         with self.assertRaises(ValueError):
             net_capacitance.read_capacitors(["Cw0 a VSS twelve"])
