@@ -32,7 +32,7 @@ sim: extract
 DEMO_RUN := build/demo
 demo: extract
 	@echo "demo: the whole modulator on transistors at tt, power-up and 160 clock cycles at -0.5 V DC,"
-	@echo "      then cancel.sv in Icarus; about 25 minutes on one core"
+	@echo "      then cancel.sv in Icarus; about 12 minutes on one core"
 	signoff sim $(CONFIG) modulator --corner tt --out $(DEMO_RUN)
 	@grep -h "decoded_mean_v\|error_pct\|startup_cycles" $(DEMO_RUN)/spec/modulator/tt/post.log
 
