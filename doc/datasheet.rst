@@ -481,17 +481,20 @@ second's is shaped once by the first stage's loop.
 
 .. image:: spectrum.png
 
-``make sndr-curve`` ran the model at commit 5495637 with the nominal block
+``make sndr-curve`` ran the model at commit c74f230 with the nominal block
 parameters of tt and of ss_hot, the corner with the lowest dynamic range, from
 -80 to 0 dBFS with a 249.5 kHz tone. doc/sndr_curve.csv holds the points. The
-peak SNDR is 75.7 dB at -3 dBFS at tt and 76.0 dB at -2.5 dBFS at ss_hot, and
+peak SNDR is 78.2 dB at -2.5 dBFS at tt and 77.7 dB at -2 dBFS at ss_hot, and
 both curves overload at -1.5 dBFS, where the SNDR falls by more than 6 dB from
-its peak. The dynamic range read from their -60 dBFS points is 79.2 dB at tt
-and 78.1 dB at ss_hot. The spectrum is the tt run at -6 dBFS (SNDR 72.8 dB).
-Its in-band floor is flat, because the thermal noise estimate is above the
-shaped quantization noise there. Each curve is one seeded record a level, and
-the noise scatters by about 1 dB from one level to the next, which is why the
-ss_hot peak is above the tt peak here while its dynamic range is lower.
+its peak. The dynamic range read from their -60 dBFS points is 80.5 dB at tt
+and 80.6 dB at ss_hot, referred to full scale as in the reference design.
+Referred to the peak of the curve instead, from the peak level down to the
+level where the SNDR would reach 0 dB (about -81.4 dBFS at tt, one dB a dB
+below the -80 dBFS point), it is about 78.9 dB at tt. The spectrum is the tt
+run at -6 dBFS (SNDR 75.1 dB). Its in-band floor is flat, because the thermal
+noise estimate is above the shaped quantization noise there. Each curve is one
+seeded record a level, and the noise scatters by about 1 dB from one level to
+the next.
 
 Start-up
 --------
