@@ -30,9 +30,11 @@ sim: extract
 
 # the whole modulator on transistors at tt, from a clean clone
 DEMO_RUN := build/demo
-demo: extract
-	@echo "demo: the whole modulator on transistors at tt, power-up and 160 clock cycles at -0.5 V DC,"
-	@echo "      then cancel.sv in Icarus; about 12 minutes on one core"
+demo:
+	@echo "demo: the layout and its extraction, then the whole modulator on transistors at tt,"
+	@echo "      power-up and 160 clock cycles at -0.5 V DC, then cancel.sv in Icarus;"
+	@echo "      about 12 minutes on one core"
+	$(MAKE) --no-print-directory extract
 	signoff sim $(CONFIG) modulator --corner tt --out $(DEMO_RUN)
 	@grep -h "decoded_mean_v\|error_pct\|startup_cycles" $(DEMO_RUN)/spec/modulator/tt/post.log
 
