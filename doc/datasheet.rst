@@ -533,9 +533,10 @@ Power
 -----
 
 Each block's supply power was measured at tt on transistors, with the first
-integrator extracted, by ``make power``. That bench is the modulator bench with
-every block on its own 0 V sense sources, averaged over cycles 32 to 72. The
-REFN figures are negative because the reference takes current back on that
-side. The total, 31.09 mW, agrees with the modulator bench's power row.
+integrator extracted, by ``make power`` at commit 231e112. That bench is the
+modulator bench with every block on its own 0 V sense sources, averaged over
+cycles 32 to 72. The REFN figures are negative because the reference takes
+current back on that side. The total, 31.21 mW, agrees with the modulator
+bench's power row (31.22 mW in the CI run at 231e112).
 
 .. include:: power_table.rst
