@@ -33,7 +33,7 @@ DEMO_RUN := build/demo
 demo:
 	@echo "demo: the layout and its extraction, then the whole modulator on transistors at tt,"
 	@echo "      power-up and 160 clock cycles at -0.5 V DC, then cancel.sv in Icarus;"
-	@echo "      about 12 minutes on one core"
+	@echo "      about 14 minutes on one core"
 	$(MAKE) --no-print-directory extract
 	signoff sim $(CONFIG) modulator --corner tt --out $(DEMO_RUN)
 	@grep -h "decoded_mean_v\|error_pct\|startup_cycles" $(DEMO_RUN)/spec/modulator/tt/post.log

@@ -92,7 +92,7 @@ On a machine with the tools below, two commands show the design working.
 | Command | What it does | Time |
 |---|---|---|
 | `make test` | the unit tests of the scripts: FFT and dynamic range, decoding, the block-parameter runner, the model, net capacitance, finger merging and the deck runner | about 10 s |
-| `make demo` | builds the first integrator's layout, then runs the whole modulator on transistors at tt from power-up for 160 clock cycles at -0.5 V DC and decodes it with cancel.sv; prints the decoded mean, its error and the start-up cycles | about 12 min on one core |
+| `make demo` | builds the first integrator's layout, then runs the whole modulator on transistors at tt from power-up for 160 clock cycles at -0.5 V DC and decodes it with cancel.sv; prints the decoded mean, its error and the start-up cycles | about 14 min on one core (13.9 min on a clean clone of 821c618) |
 
 `make demo` says how long it takes before it starts, and leaves its logs in
 build/demo. `make check` runs everything that CI runs (see Run time).
