@@ -138,7 +138,8 @@ xlat_p lat ph1_2 AVDD AVDD sg13_hv_pmos w=27u l=0.45u ng=6
 
 * logic clock
 * The first inverter copies the strobe driver so that ph1_2 and ph2_2 carry equal loads.
-* The long-L chain after it delays clkd by 2 to 4 ns from the rise of ph2.
+* The long-L chain after it delays clkd into phase 2. The 1.2 V output stage is weak at
+* DVDD 1.08 V, so the delay grows with the load on clkd.
 xclkd_0n clkd_0 ph2_2 VSS VSS sg13_hv_nmos w=9u l=0.45u ng=2
 xclkd_0p clkd_0 ph2_2 AVDD AVDD sg13_hv_pmos w=27u l=0.45u ng=6
 xclkd_1n clkd_1 clkd_0 VSS VSS sg13_hv_nmos w=0.5u l=1.6u

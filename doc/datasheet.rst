@@ -102,8 +102,10 @@ is rtl/cancel.sv, clocked from CLKD.
      - thermometer code of the flash quantizer, 1.2 V
    * - CLKD
      - output
-     - 1.2 V clock of the cancellation logic, rising 2 to 4 ns after phase 2
-       starts
+     - 1.2 V clock of the cancellation logic, rising in phase 2. Its delay
+       after phase 2 starts grows with the load on CLKD and is not specified.
+       The logic is timed for streams that settle 14 ns before CLKD rises
+       and change 10 ns after it.
    * - rst_n
      - input
      - asynchronous reset of the cancellation logic, active low
@@ -503,7 +505,12 @@ Start-up
 
 REFP, REFN, the inputs, IBIAS and the clock ramp with AVDD over 100 ns in the
 modulator bench. Start-up counts the clock cycles from the end of the ramp
-until every OTA output common mode stays within 50 mV of VCM.
+until every OTA output common mode stays within 50 mV of VCM. The common mode
+is taken once a cycle, late in phase 2 before its switches open. The bench
+places that instant 8.4 ns (0.3 clock periods) after CLKD rises through half
+DVDD, with 50 fF on CLKD. The common mode jumps as the phase-2 switches open,
+and a heavier load on CLKD delays CLKD and moves the instant onto that edge,
+where the count would no longer measure the start-up.
 
 In the CI run at commit 231e112 every output common mode settled within 50 mV
 of VCM after 8 cycles at tt and 12 at the latest (ss_hot), against 32. After

@@ -5,9 +5,9 @@ set clk_period 28.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # Y1, Y2 and T3 change at the start of phi1 and are held until the next, while
-# CLKD rises 2 to 4 ns after phi2 starts. The streams therefore settle about
-# 14 ns before the capturing edge and change about 10 ns after it. The reset has
-# no source in the modulator yet, and we give it the same window.
+# CLKD rises in phi2. We time the logic for streams that settle 14 ns before the
+# capturing edge and change 10 ns after it. The reset has no source in the
+# modulator yet, and we give it the same window.
 set stream_inputs [get_ports {y1 y2 t3[*] rst_n}]
 set_input_delay -clock clk -max [expr {$clk_period - 14.0}] $stream_inputs
 set_input_delay -clock clk -min 10.0 $stream_inputs

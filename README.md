@@ -205,7 +205,7 @@ bus stack keeps small and equal.
 | int1_loop | command: a copy of the first integrator as simulated (its extraction), with the input pair's and CMFB devices' gates taken off the virtual grounds and the CMFB node, and Tian probes between them in phase 2 | dm_pm_deg, cm_pm_deg |
 | ladder | ladder, VCM divider and tap switches, DC, 30 mismatch samples | inl_lsb, reference_current_ua |
 | flash | the flash quantizer with the ladder and its tap wiring, thresholds by preamplifier crossing and latch strobes, 30 mismatch samples | threshold_error_mv |
-| modulator | whole modulator from power-up at -0.5 V DC, 32 + 128 cycles, decoded by cancel.sv in Icarus | error_pct, power_mw, startup_cycles, output_cm_peak_v |
+| modulator | whole modulator from power-up at -0.5 V DC, 32 + 128 cycles, decoded by cancel.sv in Icarus, 50 fF on CLKD | error_pct, power_mw, startup_cycles (common modes taken late in phase 2, 8.4 ns after CLKD rises), output_cm_peak_v |
 | agreement | command: whole modulator at +0.5 V DC, 32 + 256 cycles, the block parameter decks beside it, and the model over the same cycles | transistor_error_pct, gap_pct |
 | sine | whole modulator with a 558 kHz sine at -6 dBFS, 32 + 256 cycles, DOUT filtered by sinc^5 and fitted | residual_db |
 | model_dr | command: the block parameter decks, then the model for 2^15 cycles with a -60 dBFS tone at 372 kHz, decoded by cancel.sv and measured by a Blackman-Harris FFT | dr_db, and each integrator's gain, settling error and noise |
