@@ -70,8 +70,7 @@ def read_run(path, cycles):
                                           workdir=os.path.splitext(path)[0] + "_decode")
 
     # integrator outputs late in phase 2 of each cycle
-    # The instant follows CLKD, so it holds only with the fixture's 50 fF on CLKD.
-    # A heavier load delays CLKD and moves the instant onto the phase-2 switching edge.
+    # This lands before the phase-2 switches open only with the fixture's 50 fF on CLKD.
     late = edges + 0.3 * PERIOD
     run["late"] = late
     vcm = sample(time, col["v(xdut.vcm)"], late)
