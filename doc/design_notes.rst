@@ -382,6 +382,18 @@ Run time of the whole modulator
    times on the same 20 cycles, with the supply power unchanged to 0.1
    percent. A 160-cycle run now takes 10 to 15 minutes.
 
+CI over its CPU budget on another machine
+   On a clean clone of 563a1d6, with only comments and documents changed
+   since 231e112, CI took 311 minutes of user CPU time on an 8-core machine
+   with an 8 MiB L3 cache, against 155.8 at 231e112 and a budget of 180. On
+   that machine int1_settle at ss_hot took 57 s of CPU alone, 1.2 times its
+   earlier time, and 83 s beside seven other runs. In that CI run the four
+   modulator runs took 110 minutes (51.9 at 231e112), sine and agreement
+   about 40 each (21.5 and 20.5) and model_dr's 21 runs 64 (37), as elapsed
+   times with no more runs than cores. This is not fixed yet. The levers are model_dr's parameter decks,
+   rebuilt in full for each of the 21 runs, and the four 160-cycle modulator
+   runs.
+
 Goals on bench figures
    A configuration goal can bound only the figures of the specification's
    rows, so goals on ``int1_settle.phi2_window_ns`` and the sine bench's SNDR

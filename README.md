@@ -342,9 +342,9 @@ drawing), and int1_settle now starts from an operating point instead of a
 590 ns supply ramp. model_dr's 21 runs took 37 minutes, 7 over its plan; the
 cause was not looked into, since the total stays within the budget.
 
-The same CI on a clean clone of c618da1, whose changes touch only comments and
-documents, took 3071 s of wall time and 279 minutes of user CPU time on another
-8-core machine, over the 180-minute budget. There int1_settle at ss_hot took
-57 s of CPU alone, 1.2 times its time at 231e112, and 83 s beside seven other
-runs, so on that machine the CPU time grows with the number of runs in flight.
-CI was not changed for it.
+The same CI on clean clones of c618da1 and 563a1d6, whose changes touch only
+comments and documents, took 3071 s and 3374 s of wall time and 279 and 311
+minutes of user CPU time on another 8-core machine, over the 180-minute
+budget. There int1_settle at ss_hot took 57 s of CPU alone, 1.2 times its time
+at 231e112, and 83 s beside seven other runs, so on that machine the CPU time
+grows with the number of runs in flight. CI was not changed for it.
