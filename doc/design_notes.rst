@@ -390,9 +390,9 @@ CI over its CPU budget on another machine
    earlier time, and 83 s beside seven other runs. In that CI run the four
    modulator runs took 110 minutes (51.9 at 231e112), sine and agreement
    about 40 each (21.5 and 20.5) and model_dr's 21 runs 64 (37), as elapsed
-   times with no more runs than cores. This is not fixed yet. The levers are model_dr's parameter decks,
-   rebuilt in full for each of the 21 runs, and the four 160-cycle modulator
-   runs.
+   times with no more runs than cores. This is not fixed yet. The levers are
+   model_dr's parameter decks, rebuilt in full for each of the 21 runs, and
+   the four 160-cycle modulator runs.
 
 Goals on bench figures
    A configuration goal can bound only the figures of the specification's
